@@ -1,0 +1,23 @@
+# sadrctrim measures
+
+from .measure import (
+    bits_at,
+    decimate,
+    density,
+    fir_decimate,
+    read_wrdata,
+    sinc3,
+    sndr_db,
+    variance,
+)
+
+__all__ = [
+    "bits_at",
+    "decimate",
+    "density",
+    "fir_decimate",
+    "read_wrdata",
+    "sinc3",
+    "sndr_db",
+    "variance",
+]

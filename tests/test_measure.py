@@ -1,0 +1,215 @@
+# Measure tests
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+from sadrctrim import bits_at, decimate, density, read_wrdata, sinc3, sndr_db, variance  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+FS = 2.56e6
+BAND = 20e3
+
+
+class raises:
+    def __init__(self, text=""):
+        self.text = text
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        assert kind is ValueError, f"expected ValueError, got {kind}"
+        assert self.text in str(error), f"expected {self.text!r} in {error}"
+        return True
+
+
+def near(value, expected, tolerance):
+    return abs(value - expected) <= tolerance
+
+
+def tone_with_noise(amplitude, noise_rms, count=2**15, bin_index=101, seed=5):
+    rng = np.random.default_rng(seed)
+    n = np.arange(count)
+    return amplitude * np.sin(2 * np.pi * bin_index * n / count + 0.3) + rng.normal(0, noise_rms, count)
+
+
+# wrdata reading
+
+def test_read_wrdata_values():
+    times, values = read_wrdata(CASES / "wrdata_bits.txt")
+    assert times.shape == values.shape == (7,)
+    assert near(times[1], 1e-7, 1e-20)
+    assert values[3] == 0.0 and near(values[5], 1.2, 1e-12)
+
+
+def test_read_wrdata_two_vectors():
+    times, values = read_wrdata(CASES / "wrdata_two.txt")
+    assert values.shape == (3, 2)
+    assert near(values[2, 0], 0.62, 1e-12) and near(values[2, 1], 0.48, 1e-12)
+
+
+def test_read_wrdata_rejects_garbled_line():
+    with raises("not a number row"):
+        read_wrdata(CASES / "wrdata_garbled.txt")
+
+
+def test_read_wrdata_rejects_backward_time():
+    with raises("does not increase"):
+        read_wrdata(CASES / "wrdata_backwards.txt")
+
+
+def test_read_wrdata_rejects_missing_file():
+    with raises("no such file"):
+        read_wrdata(CASES / "no_such_file.txt")
+
+
+def test_read_wrdata_rejects_empty_and_nan():
+    with raises("no data"):
+        read_wrdata(CASES / "wrdata_empty.txt")
+    with raises("NaN"):
+        read_wrdata(CASES / "wrdata_nan.txt")
+
+
+# bit sampling
+
+def test_bits_at_levels_and_edges():
+    times, values = read_wrdata(CASES / "wrdata_bits.txt")
+    bits = bits_at(times, values, 1e-7, 1e-7, 6, 1.2)
+    assert bits.tolist() == [1, 1, -1, -1, 1, 1]
+    assert bits_at(times, -values + 1.2, 1e-7, 1e-7, 6, 1.2).tolist() == [-1, -1, 1, 1, -1, -1]
+
+
+def test_bits_at_truncated_record():
+    times, values = read_wrdata(CASES / "wrdata_bits.txt")
+    with raises("before the last sample"):
+        bits_at(times, values, 1e-7, 1e-7, 7, 1.2)
+
+
+def test_bits_at_undecided_level():
+    times = np.array([0.0, 1e-7, 2e-7])
+    values = np.array([0.0, 1.2, 0.0])
+    with raises("undecided"):
+        bits_at(times, values, 0.5e-7, 1e-7, 1, 1.2)
+
+
+# density
+
+def test_density_of_known_pattern():
+    pattern = np.tile([1, 1, 1, -1], 48)
+    assert near(density(pattern), 0.5, 1e-12)
+    assert near(density(-pattern), -0.5, 1e-12)
+
+
+def test_density_discards_settling():
+    bits = np.concatenate([-np.ones(64), np.tile([1, 1, 1, -1], 32)]).astype(int)
+    assert near(density(bits), 0.5, 1e-12)
+
+
+def test_density_window_is_triangular():
+    # the middle 64 of the 127 triangular weights hold 3072/4096 of the sum, a boxcar would give 0
+    window = -np.ones(128)
+    window[32:96] = 1
+    bits = np.concatenate([np.ones(64), window]).astype(int)
+    assert near(density(bits), 0.5, 1e-12)
+
+
+def test_density_rejects():
+    with raises("need 192"):
+        density(np.ones(191))
+    bits = np.ones(192)
+    bits[100] = 0
+    with raises("+1 or -1"):
+        density(bits)
+
+
+# SNDR
+
+def test_sndr_of_known_tone():
+    count = 2**15
+    amplitude, noise_rms = 0.5, 1e-3
+    samples = tone_with_noise(amplitude, noise_rms, count)
+    in_band = noise_rms**2 * (BAND - 4 * FS / count) / (FS / 2)
+    expected = 10 * math.log10((amplitude**2 / 2) / in_band)
+    assert near(sndr_db(samples, FS, BAND, 101 * FS / count), expected, 0.5)
+
+
+def test_sndr_counts_only_the_band():
+    count = 2**15
+    samples = tone_with_noise(0.5, 1e-3, count)
+    half = sndr_db(samples, FS, BAND / 2, 101 * FS / count)
+    assert near(sndr_db(samples, FS, BAND, 101 * FS / count), half - 3.0, 0.5)
+
+
+def test_sndr_counts_distortion():
+    count = 2**15
+    samples = tone_with_noise(0.5, 1e-5, count)
+    n = np.arange(count)
+    samples = samples + 0.5e-3 * np.sin(2 * np.pi * 202 * n / count)
+    assert near(sndr_db(samples, FS, BAND, 101 * FS / count), 60.0, 0.5)
+
+
+def test_sndr_rejects():
+    with raises("too short"):
+        sndr_db(np.ones(512), FS, BAND, 1e3)
+    samples = tone_with_noise(0.5, 1e-3)
+    samples[7] = np.nan
+    with raises("NaN"):
+        sndr_db(samples, FS, BAND, 101 * FS / samples.size)
+
+
+# calibration measure
+
+def test_sinc3_gain_and_rate():
+    bits = np.tile([1, 1, 1, -1], 64)
+    output = sinc3(bits, 16)
+    assert output.size == 16
+    assert np.allclose(output[2:], 0.5)
+    assert not np.isclose(output[0], 0.5)
+
+
+def test_variance_of_known_record():
+    record = np.concatenate([np.full(4, 9.0), np.tile([1.0, 3.0], 50)])
+    assert near(variance(record, 4), 1.0, 1e-12)
+    assert near(variance(record + 5, 4), 1.0, 1e-12)
+    assert near(variance(2 * record, 4), 4.0, 1e-12)
+
+
+def test_variance_rejects():
+    with raises("need more than"):
+        variance(np.ones(5), 4)
+    with raises("NaN"):
+        variance(np.array([0.0, 1.0, np.nan, 2.0, 3.0, 4.0, 5.0]), 2)
+
+
+def test_decimated_variance_of_white_bits():
+    # white bits have unit power, so the sinc3 output variance is the sum of its squared weights
+    rng = np.random.default_rng(3)
+    bits = np.where(rng.random((2**17, 4)) < 0.5, 1, -1)
+    boxcar = np.ones(16) / 16
+    weights = np.convolve(np.convolve(boxcar, boxcar), boxcar)
+    record = decimate(bits, [1.0], 16, 1)
+    assert near(variance(record, 4).mean(), np.sum(weights**2), 0.02 * np.sum(weights**2))
+    assert np.allclose(decimate(np.ones((4096, 1)), [0.25, 0.25, 0.25, 0.25], 16, 4)[2:], 1.0)
+
+
+def run_all():
+    tests = [(name, item) for name, item in globals().items() if name.startswith("test_") and callable(item)]
+    failed = 0
+    for name, item in tests:
+        try:
+            item()
+            print(f"PASS {name}", flush=True)
+        except Exception as error:
+            failed += 1
+            print(f"FAIL {name}: {error}", flush=True)
+    print(f"{len(tests) - failed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(run_all())
