@@ -115,10 +115,10 @@ def bits_of(record, periods):
 
 
 def run_density(folder):
-    """Zero and +-0.5 FS DC inputs, one ngspice run each, in parallel."""
+    """Zero and +-0.5 FS DC inputs, and calibration mode under a full-scale input, one ngspice run each, in parallel."""
     periods = SETTLE + TAPS
-    inputs = {"zero": 0.0, "plus": 0.5, "minus": -0.5}
-    paths = {name: deck(name, folder, drive, periods) for name, drive in inputs.items()}
+    inputs = {"zero": (0.0, 0), "plus": (0.5, 0), "minus": (-0.5, 0), "calibration": (1.0, 1)}
+    paths = {name: deck(name, folder, drive, periods, cal=cal) for name, (drive, cal) in inputs.items()}
     print(f"running {len(paths)} modulator decks of {periods} periods in parallel", flush=True)
     with ThreadPoolExecutor(len(paths)) as pool:
         results = dict(zip(paths, pool.map(simulate, paths.values())))
@@ -137,6 +137,7 @@ def run_density(folder):
     print(f"minus_fs = {densities['minus']:.6f}")
     print(f"symmetry_fs = {symmetry_fs:.6f}")
     print(f"gain_error_pct = {gain_error_pct:.4f}")
+    print(f"cal_fs = {densities['calibration']:.6f}")
     print(f"power_mw = {results['zero'][1]:.5f}")
     print(f"seconds_per_period = {seconds_per_period:.3f}")
 

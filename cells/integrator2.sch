@@ -33,11 +33,11 @@ C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C2 model=cap_cmim w=14.1u l=14.1u m
 C {lab_pin.sym} 500 70 0 0 {name=l3 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 500 130 0 0 {name=l4 sig_type=std_logic lab=an}
 T {Cs, negative side} 540 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 100 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 100 0 0 {name=C3 model=cap_cmim w=34.1u l=34.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 70 0 0 {name=l5 sig_type=std_logic lab=sgp}
 C {lab_pin.sym} 900 130 0 0 {name=l6 sig_type=std_logic lab=v2n}
-T {Ci 0.6 pF: k2 = Cs/Ci = 0.5} 940 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=C4 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {Ci 1.744 pF: k2 = Cs/Ci = 0.172 from the loop design} 940 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=C4 model=cap_cmim w=34.1u l=34.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 70 0 0 {name=l7 sig_type=std_logic lab=sgn}
 C {lab_pin.sym} 1300 130 0 0 {name=l8 sig_type=std_logic lab=v2p}
 T {Ci, negative side} 1340 140 0 0 0.15 0.15 {}
@@ -137,115 +137,255 @@ C {lab_pin.sym} 480 580 0 0 {name=l70 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 520 550 0 1 {name=l71 sig_type=std_logic lab=sgn}
 C {lab_pin.sym} 520 580 0 1 {name=l72 sig_type=std_logic lab=vdd}
 T {PMOS half of the gate} 560 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 580 0 0 {name=C5 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 550 0 0 {name=l73 sig_type=std_logic lab=v2p}
-C {lab_pin.sym} 900 610 0 0 {name=l74 sig_type=std_logic lab=cmfb}
-T {sense capacitor, 37 fF} 940 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 580 0 0 {name=C6 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 550 0 0 {name=l75 sig_type=std_logic lab=v2n}
-C {lab_pin.sym} 1300 610 0 0 {name=l76 sig_type=std_logic lab=cmfb}
-T {sense capacitor, 37 fF} 1340 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 580 0 0 {name=C7 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 550 0 0 {name=l77 sig_type=std_logic lab=ra1}
-C {lab_pin.sym} 1700 610 0 0 {name=l78 sig_type=std_logic lab=rb1}
-T {refresh capacitor, 24 fF} 1740 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 580 0 0 {name=C8 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 550 0 0 {name=l79 sig_type=std_logic lab=ra2}
-C {lab_pin.sym} 2100 610 0 0 {name=l80 sig_type=std_logic lab=rb2}
-T {refresh capacitor, 24 fF} 2140 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 740 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 710 0 1 {name=l81 sig_type=std_logic lab=ra1}
-C {lab_pin.sym} 80 740 0 0 {name=l82 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} 120 770 0 1 {name=l83 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 120 740 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {refresh to vcm in phase 1} 160 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 740 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 770 0 1 {name=l85 sig_type=std_logic lab=ra1}
-C {lab_pin.sym} 480 740 0 0 {name=l86 sig_type=std_logic lab=phi1b}
-C {lab_pin.sym} 520 710 0 1 {name=l87 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 520 740 0 1 {name=l88 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 900 580 0 0 {name=C15 model=cap_cmim w=6.15u l=6.15u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 550 0 0 {name=l73 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 900 610 0 0 {name=l74 sig_type=std_logic lab=cp}
+T {Cc2 57 fF: c2 = 0.0487 of Ci at a vdd swing} 940 620 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 580 0 0 {name=C16 model=cap_cmim w=6.15u l=6.15u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 550 0 0 {name=l75 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1300 610 0 0 {name=l76 sig_type=std_logic lab=cn}
+T {Cc2, negative side} 1340 620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 580 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 610 0 1 {name=l77 sig_type=std_logic lab=cal_b}
+C {lab_pin.sym} 1680 580 0 0 {name=l78 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 1720 550 0 1 {name=l79 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 580 0 1 {name=l80 sig_type=std_logic lab=vdd}
+T {local inverter for the enable} 1760 620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 580 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 550 0 1 {name=l81 sig_type=std_logic lab=cal_b}
+C {lab_pin.sym} 2080 580 0 0 {name=l82 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 2120 610 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 580 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {local inverter for the enable} 2160 620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 740 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 710 0 1 {name=l85 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 80 740 0 0 {name=l86 sig_type=std_logic lab=cal_b}
+C {lab_pin.sym} 120 770 0 1 {name=l87 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 120 740 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {holds the plate at vcm while the search is off} 160 780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 740 0 0 {name=M32 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 770 0 1 {name=l89 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 480 740 0 0 {name=l90 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 520 710 0 1 {name=l91 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 520 740 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {PMOS half of the gate} 560 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 740 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 710 0 1 {name=l89 sig_type=std_logic lab=rb1}
-C {lab_pin.sym} 880 740 0 0 {name=l90 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} 920 770 0 1 {name=l91 sig_type=std_logic lab=cmref}
-C {lab_pin.sym} 920 740 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {refresh to the replica level, low: NMOS alone} 960 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 740 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 710 0 1 {name=l93 sig_type=std_logic lab=ra2}
-C {lab_pin.sym} 1280 740 0 0 {name=l94 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} 1320 770 0 1 {name=l95 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1320 740 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {refresh to vcm in phase 1} 1360 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 740 0 0 {name=M21 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 770 0 1 {name=l97 sig_type=std_logic lab=ra2}
-C {lab_pin.sym} 1680 740 0 0 {name=l98 sig_type=std_logic lab=phi1b}
-C {lab_pin.sym} 1720 710 0 1 {name=l99 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1720 740 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {PMOS half of the gate} 1760 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 740 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 710 0 1 {name=l101 sig_type=std_logic lab=rb2}
-C {lab_pin.sym} 2080 740 0 0 {name=l102 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} 2120 770 0 1 {name=l103 sig_type=std_logic lab=cmref}
-C {lab_pin.sym} 2120 740 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {refresh to the replica level} 2160 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 870 0 1 {name=l105 sig_type=std_logic lab=ra1}
-C {lab_pin.sym} 80 900 0 0 {name=l106 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 120 930 0 1 {name=l107 sig_type=std_logic lab=v2p}
-C {lab_pin.sym} 120 900 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {across the sense capacitor in phase 2} 160 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=M24 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 930 0 1 {name=l109 sig_type=std_logic lab=ra1}
-C {lab_pin.sym} 480 900 0 0 {name=l110 sig_type=std_logic lab=phi2b}
-C {lab_pin.sym} 520 870 0 1 {name=l111 sig_type=std_logic lab=v2p}
-C {lab_pin.sym} 520 900 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 740 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 710 0 1 {name=l93 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 880 740 0 0 {name=l94 sig_type=std_logic lab=cal_b}
+C {lab_pin.sym} 920 770 0 1 {name=l95 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 920 740 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {holds the plate at vcm while the search is off} 960 780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 740 0 0 {name=M34 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 770 0 1 {name=l97 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1280 740 0 0 {name=l98 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 1320 710 0 1 {name=l99 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1320 740 0 1 {name=l100 sig_type=std_logic lab=vdd}
+T {PMOS half of the gate} 1360 780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 740 0 0 {name=M35 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 710 0 1 {name=l101 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1680 740 0 0 {name=l102 sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 1720 770 0 1 {name=l103 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1720 740 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {plate to vcm in phase 1} 1760 780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 740 0 0 {name=M36 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 770 0 1 {name=l105 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 2080 740 0 0 {name=l106 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 2120 710 0 1 {name=l107 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2120 740 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {PMOS half of the gate} 2160 780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 870 0 1 {name=l109 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 80 900 0 0 {name=l110 sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 120 930 0 1 {name=l111 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 120 900 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {plate to vcm in phase 1} 160 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=M38 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 930 0 1 {name=l113 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 480 900 0 0 {name=l114 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 520 870 0 1 {name=l115 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 520 900 0 1 {name=l116 sig_type=std_logic lab=vdd}
 T {PMOS half of the gate} 560 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 870 0 1 {name=l113 sig_type=std_logic lab=rb1}
-C {lab_pin.sym} 880 900 0 0 {name=l114 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 920 930 0 1 {name=l115 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 920 900 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {gate-side plate, low level: NMOS alone} 960 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 900 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 870 0 1 {name=l117 sig_type=std_logic lab=ra2}
-C {lab_pin.sym} 1280 900 0 0 {name=l118 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 1320 930 0 1 {name=l119 sig_type=std_logic lab=v2n}
-C {lab_pin.sym} 1320 900 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {across the sense capacitor in phase 2} 1360 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 900 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 930 0 1 {name=l121 sig_type=std_logic lab=ra2}
-C {lab_pin.sym} 1680 900 0 0 {name=l122 sig_type=std_logic lab=phi2b}
-C {lab_pin.sym} 1720 870 0 1 {name=l123 sig_type=std_logic lab=v2n}
-C {lab_pin.sym} 1720 900 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {PMOS half of the gate} 1760 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 870 0 1 {name=l125 sig_type=std_logic lab=rb2}
-C {lab_pin.sym} 2080 900 0 0 {name=l126 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 2120 930 0 1 {name=l127 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 2120 900 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {gate-side plate, low level: NMOS alone} 2160 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1060 0 0 {name=C9 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 100 1030 0 0 {name=l129 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 100 1090 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {wire load estimate} 140 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 500 1060 0 0 {name=C10 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 500 1030 0 0 {name=l131 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 500 1090 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {wire load estimate} 540 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1060 0 0 {name=C11 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 900 1030 0 0 {name=l133 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 900 1090 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {MIM bottom plate and wire estimate} 940 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 1060 0 0 {name=C12 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1300 1030 0 0 {name=l135 sig_type=std_logic lab=an}
-C {lab_pin.sym} 1300 1090 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {MIM bottom plate and wire estimate} 1340 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 1060 0 0 {name=C13 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1700 1030 0 0 {name=l137 sig_type=std_logic lab=sgp}
-C {lab_pin.sym} 1700 1090 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {wire load estimate} 1740 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1060 0 0 {name=C14 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 1030 0 0 {name=l139 sig_type=std_logic lab=sgn}
-C {lab_pin.sym} 2100 1090 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {wire load estimate} 2140 1100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=M39 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 930 0 1 {name=l117 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 880 900 0 0 {name=l118 sig_type=std_logic lab=phi2b}
+C {lab_pin.sym} 920 870 0 1 {name=l119 sig_type=std_logic lab=pu1}
+C {lab_pin.sym} 920 900 0 1 {name=l120 sig_type=std_logic lab=vdd}
+T {vdd stack: phase 2, bit 1, search on} 960 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 900 0 0 {name=M40 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 930 0 1 {name=l121 sig_type=std_logic lab=pu1}
+C {lab_pin.sym} 1280 900 0 0 {name=l122 sig_type=std_logic lab=bitb}
+C {lab_pin.sym} 1320 870 0 1 {name=l123 sig_type=std_logic lab=pu2}
+C {lab_pin.sym} 1320 900 0 1 {name=l124 sig_type=std_logic lab=vdd}
+T {vdd stack} 1360 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 900 0 0 {name=M41 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 930 0 1 {name=l125 sig_type=std_logic lab=pu2}
+C {lab_pin.sym} 1680 900 0 0 {name=l126 sig_type=std_logic lab=cal_b}
+C {lab_pin.sym} 1720 870 0 1 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 900 0 1 {name=l128 sig_type=std_logic lab=vdd}
+T {vdd stack} 1760 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=M42 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 870 0 1 {name=l129 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 2080 900 0 0 {name=l130 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 2120 930 0 1 {name=l131 sig_type=std_logic lab=pd1}
+C {lab_pin.sym} 2120 900 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {vss stack: phase 2, bit 0, search on} 2160 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1060 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1030 0 1 {name=l133 sig_type=std_logic lab=pd1}
+C {lab_pin.sym} 80 1060 0 0 {name=l134 sig_type=std_logic lab=bitb}
+C {lab_pin.sym} 120 1090 0 1 {name=l135 sig_type=std_logic lab=pd2}
+C {lab_pin.sym} 120 1060 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {vss stack} 160 1100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1060 0 0 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1030 0 1 {name=l137 sig_type=std_logic lab=pd2}
+C {lab_pin.sym} 480 1060 0 0 {name=l138 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 520 1090 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 1060 0 1 {name=l140 sig_type=std_logic lab=vss}
+T {vss stack} 560 1100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1060 0 0 {name=M45 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1090 0 1 {name=l141 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 880 1060 0 0 {name=l142 sig_type=std_logic lab=phi2b}
+C {lab_pin.sym} 920 1030 0 1 {name=l143 sig_type=std_logic lab=pu3}
+C {lab_pin.sym} 920 1060 0 1 {name=l144 sig_type=std_logic lab=vdd}
+T {vdd stack: phase 2, bit 0, search on} 960 1100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1060 0 0 {name=M46 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1090 0 1 {name=l145 sig_type=std_logic lab=pu3}
+C {lab_pin.sym} 1280 1060 0 0 {name=l146 sig_type=std_logic lab=bit}
+C {lab_pin.sym} 1320 1030 0 1 {name=l147 sig_type=std_logic lab=pu4}
+C {lab_pin.sym} 1320 1060 0 1 {name=l148 sig_type=std_logic lab=vdd}
+T {vdd stack} 1360 1100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1060 0 0 {name=M47 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1090 0 1 {name=l149 sig_type=std_logic lab=pu4}
+C {lab_pin.sym} 1680 1060 0 0 {name=l150 sig_type=std_logic lab=cal_b}
+C {lab_pin.sym} 1720 1030 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 1060 0 1 {name=l152 sig_type=std_logic lab=vdd}
+T {vdd stack} 1760 1100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1060 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1030 0 1 {name=l153 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 2080 1060 0 0 {name=l154 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 2120 1090 0 1 {name=l155 sig_type=std_logic lab=pd3}
+C {lab_pin.sym} 2120 1060 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {vss stack: phase 2, bit 1, search on} 2160 1100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1220 0 0 {name=M49 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1190 0 1 {name=l157 sig_type=std_logic lab=pd3}
+C {lab_pin.sym} 80 1220 0 0 {name=l158 sig_type=std_logic lab=bit}
+C {lab_pin.sym} 120 1250 0 1 {name=l159 sig_type=std_logic lab=pd4}
+C {lab_pin.sym} 120 1220 0 1 {name=l160 sig_type=std_logic lab=vss}
+T {vss stack} 160 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1220 0 0 {name=M50 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1190 0 1 {name=l161 sig_type=std_logic lab=pd4}
+C {lab_pin.sym} 480 1220 0 0 {name=l162 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 520 1250 0 1 {name=l163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 1220 0 1 {name=l164 sig_type=std_logic lab=vss}
+T {vss stack} 560 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1220 0 0 {name=C5 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 1190 0 0 {name=l165 sig_type=std_logic lab=v2p}
+C {lab_pin.sym} 900 1250 0 0 {name=l166 sig_type=std_logic lab=cmfb}
+T {sense capacitor, 37 fF} 940 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1220 0 0 {name=C6 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1190 0 0 {name=l167 sig_type=std_logic lab=v2n}
+C {lab_pin.sym} 1300 1250 0 0 {name=l168 sig_type=std_logic lab=cmfb}
+T {sense capacitor, 37 fF} 1340 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 1220 0 0 {name=C7 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 1190 0 0 {name=l169 sig_type=std_logic lab=ra1}
+C {lab_pin.sym} 1700 1250 0 0 {name=l170 sig_type=std_logic lab=rb1}
+T {refresh capacitor, 24 fF} 1740 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1220 0 0 {name=C8 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1190 0 0 {name=l171 sig_type=std_logic lab=ra2}
+C {lab_pin.sym} 2100 1250 0 0 {name=l172 sig_type=std_logic lab=rb2}
+T {refresh capacitor, 24 fF} 2140 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1380 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1350 0 1 {name=l173 sig_type=std_logic lab=ra1}
+C {lab_pin.sym} 80 1380 0 0 {name=l174 sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 120 1410 0 1 {name=l175 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 120 1380 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {refresh to vcm in phase 1} 160 1420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1380 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1410 0 1 {name=l177 sig_type=std_logic lab=ra1}
+C {lab_pin.sym} 480 1380 0 0 {name=l178 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 520 1350 0 1 {name=l179 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 520 1380 0 1 {name=l180 sig_type=std_logic lab=vdd}
+T {PMOS half of the gate} 560 1420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1380 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1350 0 1 {name=l181 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 880 1380 0 0 {name=l182 sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 920 1410 0 1 {name=l183 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 920 1380 0 1 {name=l184 sig_type=std_logic lab=vss}
+T {refresh to the replica level, low: NMOS alone} 960 1420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1380 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1350 0 1 {name=l185 sig_type=std_logic lab=ra2}
+C {lab_pin.sym} 1280 1380 0 0 {name=l186 sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 1320 1410 0 1 {name=l187 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1320 1380 0 1 {name=l188 sig_type=std_logic lab=vss}
+T {refresh to vcm in phase 1} 1360 1420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1380 0 0 {name=M21 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1410 0 1 {name=l189 sig_type=std_logic lab=ra2}
+C {lab_pin.sym} 1680 1380 0 0 {name=l190 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 1720 1350 0 1 {name=l191 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1720 1380 0 1 {name=l192 sig_type=std_logic lab=vdd}
+T {PMOS half of the gate} 1760 1420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1380 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1350 0 1 {name=l193 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 2080 1380 0 0 {name=l194 sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 2120 1410 0 1 {name=l195 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 2120 1380 0 1 {name=l196 sig_type=std_logic lab=vss}
+T {refresh to the replica level} 2160 1420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1540 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1510 0 1 {name=l197 sig_type=std_logic lab=ra1}
+C {lab_pin.sym} 80 1540 0 0 {name=l198 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 120 1570 0 1 {name=l199 sig_type=std_logic lab=v2p}
+C {lab_pin.sym} 120 1540 0 1 {name=l200 sig_type=std_logic lab=vss}
+T {across the sense capacitor in phase 2} 160 1580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1540 0 0 {name=M24 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1570 0 1 {name=l201 sig_type=std_logic lab=ra1}
+C {lab_pin.sym} 480 1540 0 0 {name=l202 sig_type=std_logic lab=phi2b}
+C {lab_pin.sym} 520 1510 0 1 {name=l203 sig_type=std_logic lab=v2p}
+C {lab_pin.sym} 520 1540 0 1 {name=l204 sig_type=std_logic lab=vdd}
+T {PMOS half of the gate} 560 1580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1540 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1510 0 1 {name=l205 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 880 1540 0 0 {name=l206 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 920 1570 0 1 {name=l207 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 920 1540 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {gate-side plate, low level: NMOS alone} 960 1580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1540 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1510 0 1 {name=l209 sig_type=std_logic lab=ra2}
+C {lab_pin.sym} 1280 1540 0 0 {name=l210 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 1320 1570 0 1 {name=l211 sig_type=std_logic lab=v2n}
+C {lab_pin.sym} 1320 1540 0 1 {name=l212 sig_type=std_logic lab=vss}
+T {across the sense capacitor in phase 2} 1360 1580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1540 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1570 0 1 {name=l213 sig_type=std_logic lab=ra2}
+C {lab_pin.sym} 1680 1540 0 0 {name=l214 sig_type=std_logic lab=phi2b}
+C {lab_pin.sym} 1720 1510 0 1 {name=l215 sig_type=std_logic lab=v2n}
+C {lab_pin.sym} 1720 1540 0 1 {name=l216 sig_type=std_logic lab=vdd}
+T {PMOS half of the gate} 1760 1580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1540 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1510 0 1 {name=l217 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 2080 1540 0 0 {name=l218 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 2120 1570 0 1 {name=l219 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 2120 1540 0 1 {name=l220 sig_type=std_logic lab=vss}
+T {gate-side plate, low level: NMOS alone} 2160 1580 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1700 0 0 {name=C9 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 100 1670 0 0 {name=l221 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 100 1730 0 0 {name=l222 sig_type=std_logic lab=vss}
+T {wire load estimate} 140 1740 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 500 1700 0 0 {name=C10 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 500 1670 0 0 {name=l223 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 500 1730 0 0 {name=l224 sig_type=std_logic lab=vss}
+T {wire load estimate} 540 1740 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 900 1700 0 0 {name=C11 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 900 1670 0 0 {name=l225 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 900 1730 0 0 {name=l226 sig_type=std_logic lab=vss}
+T {MIM bottom plate and wire estimate} 940 1740 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 1700 0 0 {name=C12 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1300 1670 0 0 {name=l227 sig_type=std_logic lab=an}
+C {lab_pin.sym} 1300 1730 0 0 {name=l228 sig_type=std_logic lab=vss}
+T {MIM bottom plate and wire estimate} 1340 1740 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1700 1700 0 0 {name=C13 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1700 1670 0 0 {name=l229 sig_type=std_logic lab=sgp}
+C {lab_pin.sym} 1700 1730 0 0 {name=l230 sig_type=std_logic lab=vss}
+T {wire load estimate} 1740 1740 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 1700 0 0 {name=C14 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2100 1670 0 0 {name=l231 sig_type=std_logic lab=sgn}
+C {lab_pin.sym} 2100 1730 0 0 {name=l232 sig_type=std_logic lab=vss}
+T {wire load estimate} 2140 1740 0 0 0.15 0.15 {}

@@ -109,13 +109,13 @@ C {lab_pin.sym} 1780 320 0 0 {name=l62 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1820 350 0 1 {name=l63 sig_type=std_logic lab=sourcen}
 C {lab_pin.sym} 1820 320 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {matched to M9} 1870 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 480 0 0 {name=M7 l=2u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 480 0 0 {name=M7 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 450 0 1 {name=l65 sig_type=std_logic lab=sourcep}
 C {lab_pin.sym} 880 480 0 0 {name=l66 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 920 510 0 1 {name=l67 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 920 480 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {input pair, 80 um2 each for flicker noise, weak inversion at 10 uA} 970 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 480 0 0 {name=M8 l=2u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 480 0 0 {name=M8 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 450 0 1 {name=l69 sig_type=std_logic lab=sourcen}
 C {lab_pin.sym} 1780 480 0 0 {name=l70 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1820 510 0 1 {name=l71 sig_type=std_logic lab=tail}

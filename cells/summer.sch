@@ -20,19 +20,19 @@ C {ipin.sym} -300 180 0 0 {name=p12 lab=phi2}
 C {ipin.sym} -300 200 0 0 {name=p13 lab=phi2b}
 C {iopin.sym} -300 220 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -300 240 0 0 {name=p15 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=C1 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=C1 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 70 0 0 {name=l1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 100 130 0 0 {name=l2 sig_type=std_logic lab=a1p}
-T {b1: 100 fF, top plate on the comparator side} 140 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C2 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+T {b1: 60 fF, top plate on the comparator side} 140 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C2 model=cap_cmim w=9.66u l=9.66u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 70 0 0 {name=l3 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 500 130 0 0 {name=l4 sig_type=std_logic lab=a2p}
-T {b2 equal to b1 by the loop design} 540 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 100 0 0 {name=C3 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+T {b2 = 2.33 b1 (140 fF) from the loop design} 540 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 100 0 0 {name=C3 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 70 0 0 {name=l5 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 900 130 0 0 {name=l6 sig_type=std_logic lab=a1n}
 T {b1, negative output side} 940 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=C4 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=C4 model=cap_cmim w=9.66u l=9.66u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 70 0 0 {name=l7 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1300 130 0 0 {name=l8 sig_type=std_logic lab=a2n}
 T {b2, negative output side} 1340 140 0 0 0.15 0.15 {}

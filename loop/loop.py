@@ -258,7 +258,8 @@ def cost_curves(loop, rc_list, count, seeds, taps, discard, factors=None):
     costs, peak1, _ = calibration_costs(loop, alpha, count, seed, taps, discard)
     costs = costs.reshape(len(factors), CODES, seeds)
     peak1 = peak1.reshape(len(factors), CODES, seeds).max(axis=2)
-    return costs.mean(axis=2), costs.std(axis=2, ddof=1), costs, peak1
+    scatter = costs.std(axis=2, ddof=1) if seeds > 1 else np.zeros(costs.shape[:2])
+    return costs.mean(axis=2), scatter, costs, peak1
 
 
 def ideal_code(rc):
@@ -527,7 +528,7 @@ def main():
         ("v1, v2 peak, 0.9 FS tone, alpha 1", f"{full1.max():.3f} V, {full2.max():.3f} V"),
         ("v1, v2 peak, calibration input, alpha 1", f"{cal1.max():.3f} V, {cal2.max():.3f} V"),
         ("Rg,eq; divider; Rg", f"{rg_equivalent / 1e6:.2f} MOhm; {1 / DIVIDER_RATIO:.0f}:1; {rg / 1e3:.0f} kOhm"),
-        ("Rg path noise current against the input resistors'", f"{noise_share:.1%} of their noise power"),
+        ("Rg path noise power, share of the input resistors'", f"{noise_share:.1%}"),
     ]
     document += ["", "## e) Chosen design", ""]
     document += table(["item", "value"], design_rows)

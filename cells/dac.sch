@@ -1,0 +1,186 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {DAC: complementary cascoded current steering, 1 bit} -400 -320 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -240 0 0 {name=p1 lab=outp}
+C {iopin.sym} -400 -220 0 0 {name=p2 lab=outn}
+C {ipin.sym} -400 -200 0 0 {name=p3 lab=bit}
+C {ipin.sym} -400 -180 0 0 {name=p4 lab=bitb}
+C {ipin.sym} -400 -160 0 0 {name=p5 lab=cal}
+C {iopin.sym} -400 -140 0 0 {name=p6 lab=iref_src}
+C {iopin.sym} -400 -120 0 0 {name=p7 lab=iref_snk}
+C {iopin.sym} -400 -100 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
+T {PMOS reference diode, Idac from iref_src} -400 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 0 0 0 {name=M1 w=32u l=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 30 0 1 {name=l1 sig_type=std_logic lab=xpd}
+C {lab_pin.sym} -320 0 0 0 {name=l2 sig_type=std_logic lab=pa}
+C {lab_pin.sym} -280 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {long for low output conductance near 0.15 V} -240 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=M2 w=32u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 30 0 1 {name=l5 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 200 0 0 0 {name=l6 sig_type=std_logic lab=iref_src}
+C {lab_pin.sym} 240 -30 0 1 {name=l7 sig_type=std_logic lab=xpd}
+C {lab_pin.sym} 240 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {wide cascode: low Vsg leaves M1 its headroom} 280 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 740 0 0 0 {name=R1 w=0.5e-6 l=62.5e-6 body=vss model=rppd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 740 30 0 1 {name=l10 sig_type=std_logic lab=iref_src}
+T {32 kOhm: cascode gate 0.13 V below pa; narrow for little substrate capacitance} 800 40 0 0 0.18 0.18 {}
+T {PMOS source, steered} -400 220 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 310 0 0 {name=M3 w=32u l=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 340 0 1 {name=l11 sig_type=std_logic lab=xps}
+C {lab_pin.sym} -320 310 0 0 {name=l12 sig_type=std_logic lab=pa}
+C {lab_pin.sym} -280 280 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 310 0 1 {name=l14 sig_type=std_logic lab=vdd}
+T {matched to M1} -240 350 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 310 0 0 {name=M4 w=32u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 340 0 1 {name=l15 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 200 310 0 0 {name=l16 sig_type=std_logic lab=iref_src}
+C {lab_pin.sym} 240 280 0 1 {name=l17 sig_type=std_logic lab=xps}
+C {lab_pin.sym} 240 310 0 1 {name=l18 sig_type=std_logic lab=vdd}
+T {matched to M2} 280 350 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 310 0 0 {name=M5 w=2u l=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 340 0 1 {name=l19 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 720 310 0 0 {name=l20 sig_type=std_logic lab=bit}
+C {lab_pin.sym} 760 280 0 1 {name=l21 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 760 310 0 1 {name=l22 sig_type=std_logic lab=sp}
+T {on for bit = 0, well at sp} 800 350 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 310 0 0 {name=M6 w=2u l=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 340 0 1 {name=l23 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1240 310 0 0 {name=l24 sig_type=std_logic lab=bitb}
+C {lab_pin.sym} 1280 280 0 1 {name=l25 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1280 310 0 1 {name=l26 sig_type=std_logic lab=sp}
+T {on for bit = 1} 1320 350 0 0 0.18 0.18 {}
+T {NMOS reference diode, Idac from iref_snk, regulated} -400 530 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 620 0 0 {name=M7 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 590 0 1 {name=l27 sig_type=std_logic lab=iref_snk}
+C {lab_pin.sym} -320 620 0 0 {name=l28 sig_type=std_logic lab=gd}
+C {lab_pin.sym} -280 650 0 1 {name=l29 sig_type=std_logic lab=xnd}
+C {lab_pin.sym} -280 620 0 1 {name=l30 sig_type=std_logic lab=vss}
+T {regulated cascode} -240 660 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 620 0 0 {name=M8 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 590 0 1 {name=l31 sig_type=std_logic lab=xnd}
+C {lab_pin.sym} 200 620 0 0 {name=l32 sig_type=std_logic lab=iref_snk}
+C {lab_pin.sym} 240 650 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 620 0 1 {name=l34 sig_type=std_logic lab=vss}
+T {mirror input, keeps iref_snk below 0.45 V} 280 660 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 620 0 0 {name=M9 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 590 0 1 {name=l35 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 720 620 0 0 {name=l36 sig_type=std_logic lab=xnd}
+C {lab_pin.sym} 760 650 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 760 620 0 1 {name=l38 sig_type=std_logic lab=vss}
+T {sets xnd to one Vgs at 0.25 uA} 800 660 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 620 0 0 {name=M10 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 650 0 1 {name=l39 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 1240 620 0 0 {name=l40 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 1280 590 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 620 0 1 {name=l42 sig_type=std_logic lab=vdd}
+T {Idac/16 load} 1320 660 0 0 0.18 0.18 {}
+T {NMOS sink, regulated, steered} -400 840 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 930 0 0 {name=M11 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 900 0 1 {name=l43 sig_type=std_logic lab=sn}
+C {lab_pin.sym} -320 930 0 0 {name=l44 sig_type=std_logic lab=gs}
+C {lab_pin.sym} -280 960 0 1 {name=l45 sig_type=std_logic lab=xns}
+C {lab_pin.sym} -280 930 0 1 {name=l46 sig_type=std_logic lab=vss}
+T {regulated: at slow_cold the switch is saturated and sn follows bit} -240 970 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 930 0 0 {name=M12 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 900 0 1 {name=l47 sig_type=std_logic lab=xns}
+C {lab_pin.sym} 200 930 0 0 {name=l48 sig_type=std_logic lab=iref_snk}
+C {lab_pin.sym} 240 960 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 930 0 1 {name=l50 sig_type=std_logic lab=vss}
+T {matched to M8} 280 970 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 930 0 0 {name=M13 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 900 0 1 {name=l51 sig_type=std_logic lab=gs}
+C {lab_pin.sym} 720 930 0 0 {name=l52 sig_type=std_logic lab=xns}
+C {lab_pin.sym} 760 960 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 760 930 0 1 {name=l54 sig_type=std_logic lab=vss}
+T {matched to M9} 800 970 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 930 0 0 {name=M14 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 960 0 1 {name=l55 sig_type=std_logic lab=gs}
+C {lab_pin.sym} 1240 930 0 0 {name=l56 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 1280 900 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 930 0 1 {name=l58 sig_type=std_logic lab=vdd}
+T {matched to M10} 1320 970 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1100 0 0 {name=M15 w=4u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 1070 0 1 {name=l59 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -320 1100 0 0 {name=l60 sig_type=std_logic lab=bit}
+C {lab_pin.sym} -280 1130 0 1 {name=l61 sig_type=std_logic lab=sn}
+C {lab_pin.sym} -280 1100 0 1 {name=l62 sig_type=std_logic lab=vss}
+T {on for bit = 1; wide for 0.48 V of drive} -240 1140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1100 0 0 {name=M16 w=4u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1070 0 1 {name=l63 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 200 1100 0 0 {name=l64 sig_type=std_logic lab=bitb}
+C {lab_pin.sym} 240 1130 0 1 {name=l65 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 240 1100 0 1 {name=l66 sig_type=std_logic lab=vss}
+T {on for bit = 0} 280 1140 0 0 0.18 0.18 {}
+T {Calibration cell, Idac/32 while cal = 1} -400 1320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 1410 0 0 {name=M17 w=0.9u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 1440 0 1 {name=l67 sig_type=std_logic lab=xcp}
+C {lab_pin.sym} -320 1410 0 0 {name=l68 sig_type=std_logic lab=pa}
+C {lab_pin.sym} -280 1380 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 1410 0 1 {name=l70 sig_type=std_logic lab=vdd}
+T {1/32 of M3, narrowed for the narrow-width gain} -240 1450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 1410 0 0 {name=M18 w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 1440 0 1 {name=l71 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 200 1410 0 0 {name=l72 sig_type=std_logic lab=iref_src}
+C {lab_pin.sym} 240 1380 0 1 {name=l73 sig_type=std_logic lab=xcp}
+C {lab_pin.sym} 240 1410 0 1 {name=l74 sig_type=std_logic lab=vdd}
+T {1/32 of M4} 280 1450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 1410 0 0 {name=M19 w=1u l=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 1440 0 1 {name=l75 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 720 1410 0 0 {name=l76 sig_type=std_logic lab=cal_b}
+C {lab_pin.sym} 760 1380 0 1 {name=l77 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 760 1410 0 1 {name=l78 sig_type=std_logic lab=cp}
+T {sources into outp} 800 1450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1410 0 0 {name=M20 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1380 0 1 {name=l79 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1240 1410 0 0 {name=l80 sig_type=std_logic lab=gs}
+C {lab_pin.sym} 1280 1440 0 1 {name=l81 sig_type=std_logic lab=xcn}
+C {lab_pin.sym} 1280 1410 0 1 {name=l82 sig_type=std_logic lab=vss}
+T {shares the regulated gate of M11} 1320 1450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1580 0 0 {name=M21 w=0.3u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 1550 0 1 {name=l83 sig_type=std_logic lab=xcn}
+C {lab_pin.sym} -320 1580 0 0 {name=l84 sig_type=std_logic lab=iref_snk}
+C {lab_pin.sym} -280 1610 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 1580 0 1 {name=l86 sig_type=std_logic lab=vss}
+T {1/32 of M12 by simulation} -240 1620 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1580 0 0 {name=M22 w=1u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1550 0 1 {name=l87 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 200 1580 0 0 {name=l88 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 240 1610 0 1 {name=l89 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 240 1580 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {sinks from outn} 280 1620 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 1580 0 0 {name=M23 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 1610 0 1 {name=l91 sig_type=std_logic lab=cal_b}
+C {lab_pin.sym} 720 1580 0 0 {name=l92 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 760 1550 0 1 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 760 1580 0 1 {name=l94 sig_type=std_logic lab=vdd}
+T {local inverter for M19} 800 1620 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1580 0 0 {name=M24 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1550 0 1 {name=l95 sig_type=std_logic lab=cal_b}
+C {lab_pin.sym} 1240 1580 0 0 {name=l96 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 1280 1610 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 1580 0 1 {name=l98 sig_type=std_logic lab=vss}
+T {local inverter} 1320 1620 0 0 0.18 0.18 {}
+T {Wire load estimates} -400 1800 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} -300 1890 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} -300 1860 0 1 {name=l99 sig_type=std_logic lab=sp}
+C {lab_pin.sym} -300 1920 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {switch node} -240 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 220 1890 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 220 1860 0 1 {name=l101 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 220 1920 0 1 {name=l102 sig_type=std_logic lab=vss}
+T {switch node} 280 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 740 1890 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 740 1860 0 1 {name=l103 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 740 1920 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {gate line} 800 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 1890 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1260 1860 0 1 {name=l105 sig_type=std_logic lab=iref_src}
+C {lab_pin.sym} 1260 1920 0 1 {name=l106 sig_type=std_logic lab=vss}
+T {port} 1320 1930 0 0 0.18 0.18 {}
