@@ -1,24 +1,24 @@
-DAC with reference and bias: full scale, supply sensitivity, common-mode current
+DAC full scale and supply sensitivity
 
 .param bitv=1 calv=0
 
-* Bias and reference
+* Bias the OTA loads and the reference
 xbias ib_ota1 ib_ota2 ib_ref vcm vdd 0 bias
 xload1 ib_ota1 ib_ota1 0 0 sg13_lv_nmos w=2u l=1u
 xload2 ib_ota2 ib_ota2 0 0 sg13_lv_nmos w=2u l=1u
 xref ib_ref iref_src iref_snk vdd 0 reference
 
-* DAC into virtual grounds at 0.6 V
+* Hold the DAC outputs at virtual grounds of 0.6 V
 xdac outp outn bit bitb cal iref_src iref_snk vdd 0 dac
 voutp outp 0 0.6
 voutn outn 0 0.6
 
-* Logic levels follow the supply, as the latch outputs do
+* Drive the logic from the supply, as the latch does
 ebit bit 0 vdd 0 {bitv}
 ebitb bitb 0 vdd 0 {1-bitv}
 ecal cal 0 vdd 0 {calv}
 
-* Input leg drawn like the integrator's: two 50 kOhm rppd, 0.4 V across
+* Draw an input leg like the integrator's, 0.4 V across
 xrin1 rin_top rin_mid 0 rppd w=2u l=385.5u m=1 b=0
 xrin2 rin_mid rin_bot 0 rppd w=2u l=385.5u m=1 b=0
 vrin_top rin_top 0 1.0
@@ -34,7 +34,7 @@ foreach b 1 0
   alterparam calv=0
   reset
 
-  * Operating point: Idac from each virtual ground
+  * Measure Idac at each virtual ground
   op
   let rin = 0.4/i(vrin_bot)
   let ip = i(voutp)
@@ -53,14 +53,14 @@ foreach b 1 0
   set cm$b = "$&cm"
   echo "dac: bit=$b Idac=$&idiff A, Rin=$&rin Ohm, Idac*R=$&idr V, common mode $&cm uA"
 
-  * Supply transfer of the differential current
+  * Sweep the supply transfer of the differential current
   ac dec 10 10 20k
   let sd = 100*abs((i(voutn) - i(voutp))/2)/$idc
   let smax = vecmax(sd)
   set sens$b = "$&smax"
   echo "dac: bit=$b supply sensitivity up to 20 kHz $&smax %/V"
 
-  * Calibration cell: Idac/32 into outp and out of outn
+  * Switch the calibration cell on
   alterparam calv=1
   reset
   op

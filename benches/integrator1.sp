@@ -2,19 +2,22 @@
 
 .include spice/integrator1.spice
 
-* supplies, references and bias
+* supply power, vcm and bias
+* The bias input gets 100 MOhm across its ideal source, as a real mirror output would have, so
+* the operating point converges at slow_cold.
 vsupply vdd 0 {vdd}
 vcmref vcmdc 0 {vdd/2}
 vcmac vcm vcmdc dc 0 ac 0
 vsecond v2cm 0 {vdd/2}
 ibias vdd ib 5u
+rbias vdd ib 100meg
 
-* inputs at 0.6 V through 1 kOhm per leg
+* feed the inputs at 0.6 V through 1 kOhm per leg
 vin source 0 0.6
 rsourcep source inp 1k
 rsourcen source inn 1k
 
-* code bits, calibration off
+* set the code bits, calibration off
 vd0 d0 0 {vdd*(code-2*floor(code/2))}
 vd1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vd2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -23,21 +26,27 @@ vcal cal 0 0
 
 xdut inp inn vgp vgn v1p v1n v2cm v2cm d0 d1 d2 d3 cal vcm ib vdd 0 integrator1
 
-* DAC output capacitance and next-stage load
+* load with the DAC output capacitance and the next stage
 cdacp vgp 0 50f
 cdacn vgn 0 50f
 cloadp v1p 0 0.5p
 cloadn v1n 0 0.5p
 
-* DC path for the operating point, bench only
+* give the loop a DC path, bench only
 rdcp v1n vgp 5meg
 rdcn v1p vgn 5meg
 
-* differential test currents at the virtual grounds and at the outputs
+* prepare differential test currents
 igroundtest vgn vgp dc 0 ac 0
 ioutputtest v1n v1p dc 0 ac 0
 
 .control
+* settle the fallback operating point
+* When Newton and stepping fail (seen at slow_cold), ngspice finds the operating point by a transient.
+* It runs 500 us here, as the DC path (5 MOhm with up to 12.5 pF) needs about 300 us to settle.
+optran 1 1 1 100n 500u 0
+
+* check the operating point
 op
 let offsetp = abs(v(v1p)-v(vcm))
 let offsetn = abs(v(v1n)-v(vcm))
@@ -52,7 +61,7 @@ if offsetn > 0.05
   quit 1
 end
 
-* run the three injections
+* inject at the virtual grounds, at the outputs, then on vcm
 alter igroundtest acmag=1
 ac dec 20 1 1e9
 alter igroundtest acmag=0
@@ -62,8 +71,9 @@ alter ioutputtest acmag=0
 alter vcmac acmag=1
 ac dec 20 1 1e9
 
-* The two injections fix the network and the amplifier as a two-port, and the
-* loop gain follows as if broken at the amplifier input (Middlebrook's double injection gives the same).
+* solve the two-port for the loop gain
+* The two injections fix the feedback network and the amplifier as a two-port. The loop gain follows
+* as if the loop were broken at the amplifier input, and equals Middlebrook's double injection there.
 let g1 = ac1.v(vgp)-ac1.v(vgn)
 let o1 = ac1.v(v1p)-ac1.v(v1n)
 let g2 = ac2.v(vgp)-ac2.v(vgn)
@@ -75,7 +85,7 @@ let drive = output*o1/g1-feedback
 let amplifier = drive/(output-feedback*beta)
 let loop = -beta*amplifier
 
-* differential margin
+* read the differential margin and the amplifier gain
 let loop_db = db(loop)
 let loop_phase = cph(loop)*180/pi
 let loop_phase = loop_phase-360*floor((loop_phase[0]+180)/360)
@@ -85,9 +95,10 @@ let amplifier_db = db(amplifier)
 meas ac dc_gain find amplifier_db at=1
 meas ac gain_1mhz find amplifier_db at=1e6
 
-* common-mode margin: the output common mode follows vcm as T/(1+T)
-* The bench's DC path closes a weak positive common-mode loop through the input pair's tail, so
-* the CM loop gain can start at 180 degrees. The margin is read as the angle between T and -1 at the crossover.
+* read the common-mode margin
+* The output common mode follows vcm as T/(1+T). The bench's DC path closes a weak positive
+* common-mode loop through the input pair's tail, so T can start at 180 degrees, and the margin
+* is read as the angle between T and -1 at the last crossover.
 let follow = (v(v1p)+v(v1n))/2
 let cm_loop = follow/(1-follow)
 let cm_db = db(cm_loop)
@@ -95,6 +106,7 @@ let cm_phase = ph(cm_loop)*180/pi
 meas ac cm_ugf_hz when cm_db=0 fall=last
 meas ac cm_ugf_phase find cm_phase at=cm_ugf_hz
 
+* print the figures
 let gain_db = dc_gain
 let phase_margin_deg = 180+ugf_phase
 let cm_phase_margin_deg = 180-abs(cm_ugf_phase)

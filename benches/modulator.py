@@ -16,6 +16,7 @@ from sadrctrim import measure  # noqa: E402
 
 PERIOD = 390.625e-9
 FULL_SCALE = 0.8
+STARTUP = 16
 SETTLE = 64
 TAPS = 128
 BIT_DELAY = 150e-9
@@ -28,7 +29,8 @@ DECK = """* modulator at {label}
 .include "{root}/spice/integrator1.spice"
 .include "{root}/spice/modulator.spice"
 
-vsup vdd 0 {{vdd}}
+* supply ramp from zero: the operating point of the whole loop is not unique
+vsup vdd 0 pwl(0 0 1u {{vdd}})
 
 * clock through an inverter pair with real edges
 vclk clk_src 0 pulse(0 {{vdd}} 0 1n 1n {high} {period})
@@ -56,9 +58,9 @@ cbit bit 0 20f
 .option method=gear reltol=1e-4
 .save v(bit) i(vsup)
 .control
-tran 1n {stop} 0 {tmax}
+tran 1n {stop} 0 {tmax} uic
 meas tran supply_a avg i(vsup) from={measure_from} to={stop}
-let power_mw = -supply_a*{{vdd}}*1e3
+let power_mw = -supply_a*{vdd}*1e3
 print power_mw
 wrdata bits.txt v(bit)
 .endc
@@ -74,7 +76,7 @@ def level(volts):
 
 
 def deck(label, folder, drive, periods, cal=0, code=CODE, tmax=4e-9):
-    """Write one modulator deck; drive is the differential input in FS, a number or (time, FS) pairs."""
+    """Write one modulator deck of STARTUP + periods; drive is the input in FS, a number or (time, FS) pairs."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     if isinstance(drive, (int, float)):
         inp, inn = 0.6 + drive * FULL_SCALE / 2, 0.6 - drive * FULL_SCALE / 2
@@ -82,9 +84,9 @@ def deck(label, folder, drive, periods, cal=0, code=CODE, tmax=4e-9):
         inp = [(t, 0.6 + x * FULL_SCALE / 2) for t, x in drive]
         inn = [(t, 0.6 - x * FULL_SCALE / 2) for t, x in drive]
     bits = [(code >> index) & 1 for index in range(4)]
-    stop = periods * PERIOD
+    stop = (STARTUP + periods) * PERIOD
     text = DECK.format(
-        label=label, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+        vdd=vdd, label=label, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
         high=f"{PERIOD / 2 - 1e-9:.6e}", period=f"{PERIOD:.6e}", inp=level(inp), inn=level(inn),
         d0=bits[0] * vdd, d1=bits[1] * vdd, d2=bits[2] * vdd, d3=bits[3] * vdd, cal=cal * vdd,
         stop=f"{stop:.6e}", tmax=f"{tmax:.3e}", measure_from=f"{stop - TAPS * PERIOD:.6e}")
@@ -109,9 +111,11 @@ def simulate(path):
 
 
 def bits_of(record, periods):
+    """The bits after the start-up periods."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     times, values = measure.read_wrdata(record)
-    return measure.bits_at(times, values, SAMPLING_INSTANT + BIT_DELAY, PERIOD, periods, vdd)
+    first = SAMPLING_INSTANT + BIT_DELAY + STARTUP * PERIOD
+    return measure.bits_at(times, values, first, PERIOD, periods, vdd)
 
 
 def run_density(folder):
@@ -146,7 +150,7 @@ def run_overload(folder):
     """64 periods at 1.25 FS, then zero input; density after settling."""
     overload = 64
     periods = overload + SETTLE + TAPS
-    edge = overload * PERIOD
+    edge = (STARTUP + overload) * PERIOD
     drive = [(0, 1.25), (edge, 1.25), (edge + 1e-9, 0.0)]
     path = deck("overload", folder, drive, periods)
     print(f"running the overload deck of {periods} periods", flush=True)

@@ -1,31 +1,34 @@
-First integrator with DAC, bias and reference: differential PSRR from 10 Hz to 20 kHz
+First integrator PSRR with DAC
 
 .include spice/integrator1.spice
 
 .param bitv=1 vbal=0.4 acin=0 acsup=0
 
-* Bias and reference
+* Bias the integrator and the reference
 xbias ib_ota1 ib_ota2 ib_ref vcm vdd 0 bias
 xload2 ib_ota2 ib_ota2 0 0 sg13_lv_nmos w=2u l=1u
 xref ib_ref iref_src iref_snk vdd 0 reference
 
-* Integrator at code 7, calibration off, second integrator resting at vcm
+* Set code 7 with calibration off, the second integrator resting at vcm
 xint inp inn vgp vgn v1p v1n vcm vcm vdd vdd vdd 0 0 vcm ib_ota1 vdd 0 integrator1
 
-* DC path across each array, in the bench only
+* Give each array a DC path, in the bench only
 rdcp v1n vgp 5meg
 rdcn v1p vgn 5meg
 
-* DAC held static: bit = 1 pulls Idac out of vgp and pushes it into vgn
-xdac vgp vgn bit bitb 0 iref_src iref_snk vdd 0 dac
+* Hold the DAC static (bit = 1 pulls Idac out of vgp and pushes it into vgn)
+xdac dacp dacn bit bitb 0 iref_src iref_snk vdd 0 dac
+vmdacp dacp vgp 0
+vmdacn dacn vgn 0
 ebit bit 0 vdd 0 {bitv}
 ebitb bitb 0 vdd 0 {1-bitv}
 
-* Inputs through 1 kOhm per leg; vbal cancels the static DAC current
+* Feed the inputs through 1 kOhm per leg, with vbal cancelling the static DAC current
 vinp srcp 0 dc {0.6 + vbal/2} ac {acin/2}
 vinn srcn 0 dc {0.6 - vbal/2} ac {acin/2} 180
-rinp srcp inp 1k
+rinp srcp inp_m 1k
 rinn srcn inn 1k
+vminp inp_m inp 0
 
 vdd vdd 0 dc {vdd} ac {acsup}
 
@@ -38,19 +41,35 @@ foreach b 1 0
   alterparam acin=0
   alterparam acsup=0
 
-  * Balance the DAC by its DC input, four Newton steps on v1
-  set bal = 0.4
-  if $b = 0
-    set bal = -0.4
-  end
-  foreach step 1 2 3 4
+  * Balance the DAC by its DC input, first from the leg current, then on v1
+  let firstguess = 0.8*$b - 0.4
+  alterparam vbal=$&firstguess
+  reset
+  op
+  let rleg = (v(srcp) - v(vgp))/i(vminp)
+  let firstbal = -2*i(vmdacp)*rleg
+  set bal = "$&firstbal"
+  set stride = 0.005
+  set step = 0
+  while $step < 12
     alterparam vbal=$bal
     reset
     op
     let v1 = v(v1p) - v(v1n)
-    let gain = 5e6/101e3
-    let nextbal = $bal - v1/gain
+    if abs(v1) < 0.002
+      break
+    end
+    let rleg = (v(srcp) - v(vgp))/i(vminp)
+    if abs(v1) < 0.5
+      let nextbal = $bal - v1*rleg/5e6
+    else
+      let nextbal = $bal - $stride*v1/abs(v1)
+      let nextstride = 2*$stride
+      set stride = "$&nextstride"
+    end
     set bal = "$&nextbal"
+    let nextstep = $step + 1
+    set step = "$&nextstep"
   end
   alterparam vbal=$bal
   reset
@@ -63,7 +82,7 @@ foreach b 1 0
     set failed = 1
   end
 
-  * Differential input to differential output
+  * Sweep the differential input transfer
   alterparam acin=1
   alterparam acsup=0
   reset
@@ -71,7 +90,7 @@ foreach b 1 0
   let hin = v(v1p) - v(v1n)
   set aclist = ( $aclist $curplot )
 
-  * Supply to differential output
+  * Sweep the supply transfer
   alterparam acin=0
   alterparam acsup=1
   reset
@@ -81,7 +100,7 @@ foreach b 1 0
 end
 
 if $failed = 0
-  * Plots: input and supply transfers for bit = 1, then for bit = 0
+  * Collect the transfers of both states, bit = 1 first
   set in1 = $aclist[1]
   set sup1 = $aclist[2]
   set in0 = $aclist[3]

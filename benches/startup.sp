@@ -1,15 +1,15 @@
-Bias and reference start-up after slow and fast supply ramps
+Bias and reference start-up
 
 .param tramp=100u
 
-* Bias with its users' diodes
+* Load the bias outputs with the users' diodes
 xbias ib_ota1 ib_ota2 ib_ref vcm vdd 0 bias
 vm_ota1 ib_ota1 d_ota1 0
 vm_ota2 ib_ota2 d_ota2 0
 xload1 d_ota1 d_ota1 0 0 sg13_lv_nmos w=2u l=1u
 xload2 d_ota2 d_ota2 0 0 sg13_lv_nmos w=2u l=1u
 
-* Reference loaded by the DAC, whose outputs sit at mid-supply
+* Load the reference with the DAC, outputs at mid-supply
 vm_ref ib_ref ib_ref_in 0
 xref ib_ref_in iref_src_out iref_snk_out vdd 0 reference
 vm_src iref_src iref_src_out 0
@@ -18,7 +18,7 @@ xdac outp outn 0 vdd 0 iref_src iref_snk vdd 0 dac
 eout outp 0 vdd 0 0.5
 vshort outn outp 0
 
-* Supply ramp from zero, every node starting at zero
+* Ramp the supply from zero with every node at zero
 vdd vdd 0 pwl 0 0 {tramp} {vdd}
 
 .option method=gear reltol=1e-4
@@ -33,13 +33,13 @@ foreach ramp 100u 1u
   reset
   tran 10n 160u 0 50n uic
 
-  * Supply reaching 90%
+  * Find the supply reaching 90%
   let last = length(time) - 1
   let vtop = v(vdd)[last]
   let below = v(vdd) lt 0.9*vtop
   let t90 = vecmin(time + 1*below)
 
-  * Last time each current is 5% away from its final value
+  * Find the last time each current is 5% off its final value
   foreach meter vm_ota1 vm_ota2 vm_ref vm_src vm_snk
     let final = i($meter)[last]
     let afinal = abs(final)

@@ -167,8 +167,8 @@ T {cascode gate line} 280 1960 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 740 1920 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 740 1890 0 1 {name=l93 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 740 1950 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {} 800 1960 0 0 0.18 0.18 {}
+T {NMOS gate line} 800 1960 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 1260 1920 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1260 1890 0 1 {name=l95 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1260 1950 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {} 1320 1960 0 0 0.18 0.18 {}
+T {NMOS cascode gate line} 1320 1960 0 0 0.18 0.18 {}

@@ -18,214 +18,214 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=d0_b}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {inverter for the switch complements} 70 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 1 {name=l5 sig_type=std_logic lab=d0_b}
-C {lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=d0}
-C {lab_pin.sym} 720 30 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 720 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {inverter, NMOS half} 770 -10 0 0 0.2 0.2 {}
+T {inverter for the complement of d0} 70 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l5 sig_type=std_logic lab=d0_b}
+C {lab_pin.sym} 880 0 0 0 {name=l6 sig_type=std_logic lab=d0}
+C {lab_pin.sym} 920 30 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {inverter, NMOS half} 970 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l9 sig_type=std_logic lab=vg}
 C {lab_pin.sym} -20 160 0 0 {name=l10 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 20 190 0 1 {name=l11 sig_type=std_logic lab=plate0}
 C {lab_pin.sym} 20 160 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {series switch, NMOS half} 70 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 160 0 0 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 130 0 1 {name=l13 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 680 160 0 0 {name=l14 sig_type=std_logic lab=d0_b}
-C {lab_pin.sym} 720 190 0 1 {name=l15 sig_type=std_logic lab=plate0}
-C {lab_pin.sym} 720 160 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {series switch, PMOS half, twice the NMOS width} 770 150 0 0 0.2 0.2 {}
+T {series switch at the virtual ground, L=0.5u for the lower threshold; 2u for 1 unit(s), so every branch has the same Ron C} 70 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 160 0 0 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 130 0 1 {name=l13 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 880 160 0 0 {name=l14 sig_type=std_logic lab=d0_b}
+C {lab_pin.sym} 920 190 0 1 {name=l15 sig_type=std_logic lab=plate0}
+C {lab_pin.sym} 920 160 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {PMOS half, twice the NMOS width} 970 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l17 sig_type=std_logic lab=plate0}
 C {lab_pin.sym} -20 320 0 0 {name=l18 sig_type=std_logic lab=d0_b}
 C {lab_pin.sym} 20 350 0 1 {name=l19 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 320 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {shorts the idle branch, so it holds no charge} 70 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 320 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 290 0 1 {name=l21 sig_type=std_logic lab=plate0}
-C {lab_pin.sym} 680 320 0 0 {name=l22 sig_type=std_logic lab=d0}
-C {lab_pin.sym} 720 350 0 1 {name=l23 sig_type=std_logic lab=out}
-C {lab_pin.sym} 720 320 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {short switch, PMOS half; carries the full output swing} 770 310 0 0 0.2 0.2 {}
+T {shorts the idle branch, so it holds no charge; small, only its leakage matters} 70 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 320 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 290 0 1 {name=l21 sig_type=std_logic lab=plate0}
+C {lab_pin.sym} 880 320 0 0 {name=l22 sig_type=std_logic lab=d0}
+C {lab_pin.sym} 920 350 0 1 {name=l23 sig_type=std_logic lab=out}
+C {lab_pin.sym} 920 320 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {PMOS half, for outputs above mid-rail} 970 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 480 0 0 {name=C1 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 450 0 1 {name=l25 sig_type=std_logic lab=plate0}
 C {lab_pin.sym} 0 510 0 1 {name=l26 sig_type=std_logic lab=out}
-T {1 unit(s) for bit 0; bottom plate on the output} 50 470 0 0 0.2 0.2 {}
+T {1 unit(s) of 0.333 pF, bottom plate on the output} 50 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 610 0 1 {name=l27 sig_type=std_logic lab=plate0}
 C {lab_pin.sym} 0 670 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {wire load, switched plate} 50 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1380 0 0 0 {name=l30 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1420 30 0 1 {name=l31 sig_type=std_logic lab=d1_b}
-C {lab_pin.sym} 1420 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {inverter for the switch complements} 1470 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 1 {name=l33 sig_type=std_logic lab=d1_b}
-C {lab_pin.sym} 2080 0 0 0 {name=l34 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 2120 30 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 0 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {inverter, NMOS half} 2170 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 160 0 0 {name=M9 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 130 0 1 {name=l37 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1380 160 0 0 {name=l38 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1420 190 0 1 {name=l39 sig_type=std_logic lab=plate1}
-C {lab_pin.sym} 1420 160 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {series switch, NMOS half} 1470 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 160 0 0 {name=M10 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 130 0 1 {name=l41 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 2080 160 0 0 {name=l42 sig_type=std_logic lab=d1_b}
-C {lab_pin.sym} 2120 190 0 1 {name=l43 sig_type=std_logic lab=plate1}
-C {lab_pin.sym} 2120 160 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {series switch, PMOS half, twice the NMOS width} 2170 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 320 0 0 {name=M11 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 290 0 1 {name=l45 sig_type=std_logic lab=plate1}
-C {lab_pin.sym} 1380 320 0 0 {name=l46 sig_type=std_logic lab=d1_b}
-C {lab_pin.sym} 1420 350 0 1 {name=l47 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1420 320 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {shorts the idle branch, so it holds no charge} 1470 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 320 0 0 {name=M12 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 290 0 1 {name=l49 sig_type=std_logic lab=plate1}
-C {lab_pin.sym} 2080 320 0 0 {name=l50 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 2120 350 0 1 {name=l51 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2120 320 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {short switch, PMOS half; carries the full output swing} 2170 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 480 0 0 {name=C3 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 450 0 1 {name=l53 sig_type=std_logic lab=plate1}
-C {lab_pin.sym} 1400 510 0 1 {name=l54 sig_type=std_logic lab=out}
-T {2 unit(s) for bit 1; bottom plate on the output} 1450 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 480 0 0 {name=C4 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 450 0 1 {name=l55 sig_type=std_logic lab=plate1}
-C {lab_pin.sym} 1560 510 0 1 {name=l56 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cpara.sym} 1400 640 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 610 0 1 {name=l57 sig_type=std_logic lab=plate1}
-C {lab_pin.sym} 1400 670 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {wire load, switched plate} 1450 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -30 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2780 0 0 0 {name=l60 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 2820 30 0 1 {name=l61 sig_type=std_logic lab=d2_b}
-C {lab_pin.sym} 2820 0 0 1 {name=l62 sig_type=std_logic lab=vdd}
-T {inverter for the switch complements} 2870 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 0 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 -30 0 1 {name=l63 sig_type=std_logic lab=d2_b}
-C {lab_pin.sym} 3480 0 0 0 {name=l64 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 3520 30 0 1 {name=l65 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3520 0 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {inverter, NMOS half} 3570 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 160 0 0 {name=M15 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 130 0 1 {name=l67 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 2780 160 0 0 {name=l68 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 2820 190 0 1 {name=l69 sig_type=std_logic lab=plate2}
-C {lab_pin.sym} 2820 160 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {series switch, NMOS half} 2870 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 160 0 0 {name=M16 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 130 0 1 {name=l71 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 3480 160 0 0 {name=l72 sig_type=std_logic lab=d2_b}
-C {lab_pin.sym} 3520 190 0 1 {name=l73 sig_type=std_logic lab=plate2}
-C {lab_pin.sym} 3520 160 0 1 {name=l74 sig_type=std_logic lab=vdd}
-T {series switch, PMOS half, twice the NMOS width} 3570 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 320 0 0 {name=M17 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 290 0 1 {name=l75 sig_type=std_logic lab=plate2}
-C {lab_pin.sym} 2780 320 0 0 {name=l76 sig_type=std_logic lab=d2_b}
-C {lab_pin.sym} 2820 350 0 1 {name=l77 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2820 320 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {shorts the idle branch, so it holds no charge} 2870 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 320 0 0 {name=M18 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 290 0 1 {name=l79 sig_type=std_logic lab=plate2}
-C {lab_pin.sym} 3480 320 0 0 {name=l80 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 3520 350 0 1 {name=l81 sig_type=std_logic lab=out}
-C {lab_pin.sym} 3520 320 0 1 {name=l82 sig_type=std_logic lab=vdd}
-T {short switch, PMOS half; carries the full output swing} 3570 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 480 0 0 {name=C6 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 450 0 1 {name=l83 sig_type=std_logic lab=plate2}
-C {lab_pin.sym} 2800 510 0 1 {name=l84 sig_type=std_logic lab=out}
-T {4 unit(s) for bit 2; bottom plate on the output} 2850 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2960 480 0 0 {name=C7 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 2960 450 0 1 {name=l85 sig_type=std_logic lab=plate2}
-C {lab_pin.sym} 2960 510 0 1 {name=l86 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 3120 480 0 0 {name=C8 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 3120 450 0 1 {name=l87 sig_type=std_logic lab=plate2}
-C {lab_pin.sym} 3120 510 0 1 {name=l88 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 3280 480 0 0 {name=C9 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 3280 450 0 1 {name=l89 sig_type=std_logic lab=plate2}
-C {lab_pin.sym} 3280 510 0 1 {name=l90 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cpara.sym} 2800 640 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2800 610 0 1 {name=l91 sig_type=std_logic lab=plate2}
-C {lab_pin.sym} 2800 670 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {wire load, switched plate} 2850 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 0 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 -30 0 1 {name=l93 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4180 0 0 0 {name=l94 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 4220 30 0 1 {name=l95 sig_type=std_logic lab=d3_b}
-C {lab_pin.sym} 4220 0 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {inverter for the switch complements} 4270 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 0 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 -30 0 1 {name=l97 sig_type=std_logic lab=d3_b}
-C {lab_pin.sym} 4880 0 0 0 {name=l98 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 4920 30 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4920 0 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {inverter, NMOS half} 4970 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 160 0 0 {name=M21 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 130 0 1 {name=l101 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 4180 160 0 0 {name=l102 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 4220 190 0 1 {name=l103 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 4220 160 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {series switch at the virtual ground, L=0.5u for the lower threshold; width follows the branch, so every branch has the same Ron C} 4270 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 160 0 0 {name=M22 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4920 130 0 1 {name=l105 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 4880 160 0 0 {name=l106 sig_type=std_logic lab=d3_b}
-C {lab_pin.sym} 4920 190 0 1 {name=l107 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 4920 160 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {series switch, PMOS half, twice the NMOS width} 4970 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 320 0 0 {name=M23 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 290 0 1 {name=l109 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 4180 320 0 0 {name=l110 sig_type=std_logic lab=d3_b}
-C {lab_pin.sym} 4220 350 0 1 {name=l111 sig_type=std_logic lab=out}
-C {lab_pin.sym} 4220 320 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {shorts the idle branch, so it holds no charge} 4270 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 320 0 0 {name=M24 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4920 290 0 1 {name=l113 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 4880 320 0 0 {name=l114 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 4920 350 0 1 {name=l115 sig_type=std_logic lab=out}
-C {lab_pin.sym} 4920 320 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {short switch, PMOS half; carries the full output swing} 4970 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 480 0 0 {name=C11 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 4200 450 0 1 {name=l117 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 4200 510 0 1 {name=l118 sig_type=std_logic lab=out}
-T {8 unit(s) for bit 3; bottom plate on the output} 4250 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4360 480 0 0 {name=C12 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 4360 450 0 1 {name=l119 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 4360 510 0 1 {name=l120 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 4520 480 0 0 {name=C13 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 4520 450 0 1 {name=l121 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 4520 510 0 1 {name=l122 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 4680 480 0 0 {name=C14 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 4680 450 0 1 {name=l123 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 4680 510 0 1 {name=l124 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 4840 480 0 0 {name=C15 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 4840 450 0 1 {name=l125 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 4840 510 0 1 {name=l126 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 5000 480 0 0 {name=C16 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 5000 450 0 1 {name=l127 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 5000 510 0 1 {name=l128 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 5160 480 0 0 {name=C17 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 5160 450 0 1 {name=l129 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 5160 510 0 1 {name=l130 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 5320 480 0 0 {name=C18 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 5320 450 0 1 {name=l131 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 5320 510 0 1 {name=l132 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cpara.sym} 4200 640 0 0 {name=C19 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4200 610 0 1 {name=l133 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 4200 670 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {wire load, switched plate} 4250 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 0 0 0 {name=l30 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1820 30 0 1 {name=l31 sig_type=std_logic lab=d1_b}
+C {lab_pin.sym} 1820 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
+T {inverter for the complement of d1} 1870 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -30 0 1 {name=l33 sig_type=std_logic lab=d1_b}
+C {lab_pin.sym} 2680 0 0 0 {name=l34 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2720 30 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 0 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {inverter, NMOS half} 2770 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=M9 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 130 0 1 {name=l37 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1780 160 0 0 {name=l38 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1820 190 0 1 {name=l39 sig_type=std_logic lab=plate1}
+C {lab_pin.sym} 1820 160 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {series switch at the virtual ground, L=0.5u for the lower threshold; 4u for 2 unit(s), so every branch has the same Ron C} 1870 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 160 0 0 {name=M10 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 130 0 1 {name=l41 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 2680 160 0 0 {name=l42 sig_type=std_logic lab=d1_b}
+C {lab_pin.sym} 2720 190 0 1 {name=l43 sig_type=std_logic lab=plate1}
+C {lab_pin.sym} 2720 160 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {PMOS half, twice the NMOS width} 2770 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 320 0 0 {name=M11 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 290 0 1 {name=l45 sig_type=std_logic lab=plate1}
+C {lab_pin.sym} 1780 320 0 0 {name=l46 sig_type=std_logic lab=d1_b}
+C {lab_pin.sym} 1820 350 0 1 {name=l47 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1820 320 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {shorts the idle branch, so it holds no charge; small, only its leakage matters} 1870 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 320 0 0 {name=M12 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 290 0 1 {name=l49 sig_type=std_logic lab=plate1}
+C {lab_pin.sym} 2680 320 0 0 {name=l50 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2720 350 0 1 {name=l51 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2720 320 0 1 {name=l52 sig_type=std_logic lab=vdd}
+T {PMOS half, for outputs above mid-rail} 2770 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 480 0 0 {name=C3 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 450 0 1 {name=l53 sig_type=std_logic lab=plate1}
+C {lab_pin.sym} 1800 510 0 1 {name=l54 sig_type=std_logic lab=out}
+T {2 unit(s) of 0.333 pF, bottom plate on the output} 1850 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1960 480 0 0 {name=C4 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {lab_pin.sym} 1960 450 0 1 {name=l55 sig_type=std_logic lab=plate1}
+C {lab_pin.sym} 1960 510 0 1 {name=l56 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cpara.sym} 1800 640 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1800 610 0 1 {name=l57 sig_type=std_logic lab=plate1}
+C {lab_pin.sym} 1800 670 0 1 {name=l58 sig_type=std_logic lab=vss}
+T {wire load, switched plate} 1850 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -30 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 0 0 0 {name=l60 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 3620 30 0 1 {name=l61 sig_type=std_logic lab=d2_b}
+C {lab_pin.sym} 3620 0 0 1 {name=l62 sig_type=std_logic lab=vdd}
+T {inverter for the complement of d2} 3670 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 0 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 -30 0 1 {name=l63 sig_type=std_logic lab=d2_b}
+C {lab_pin.sym} 4480 0 0 0 {name=l64 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 4520 30 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4520 0 0 1 {name=l66 sig_type=std_logic lab=vss}
+T {inverter, NMOS half} 4570 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 160 0 0 {name=M15 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 130 0 1 {name=l67 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 3580 160 0 0 {name=l68 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 3620 190 0 1 {name=l69 sig_type=std_logic lab=plate2}
+C {lab_pin.sym} 3620 160 0 1 {name=l70 sig_type=std_logic lab=vss}
+T {series switch at the virtual ground, L=0.5u for the lower threshold; 8u for 4 unit(s), so every branch has the same Ron C} 3670 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 160 0 0 {name=M16 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 130 0 1 {name=l71 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 4480 160 0 0 {name=l72 sig_type=std_logic lab=d2_b}
+C {lab_pin.sym} 4520 190 0 1 {name=l73 sig_type=std_logic lab=plate2}
+C {lab_pin.sym} 4520 160 0 1 {name=l74 sig_type=std_logic lab=vdd}
+T {PMOS half, twice the NMOS width} 4570 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 320 0 0 {name=M17 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 290 0 1 {name=l75 sig_type=std_logic lab=plate2}
+C {lab_pin.sym} 3580 320 0 0 {name=l76 sig_type=std_logic lab=d2_b}
+C {lab_pin.sym} 3620 350 0 1 {name=l77 sig_type=std_logic lab=out}
+C {lab_pin.sym} 3620 320 0 1 {name=l78 sig_type=std_logic lab=vss}
+T {shorts the idle branch, so it holds no charge; small, only its leakage matters} 3670 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 320 0 0 {name=M18 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 290 0 1 {name=l79 sig_type=std_logic lab=plate2}
+C {lab_pin.sym} 4480 320 0 0 {name=l80 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 4520 350 0 1 {name=l81 sig_type=std_logic lab=out}
+C {lab_pin.sym} 4520 320 0 1 {name=l82 sig_type=std_logic lab=vdd}
+T {PMOS half, for outputs above mid-rail} 4570 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 480 0 0 {name=C6 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 450 0 1 {name=l83 sig_type=std_logic lab=plate2}
+C {lab_pin.sym} 3600 510 0 1 {name=l84 sig_type=std_logic lab=out}
+T {4 unit(s) of 0.333 pF, bottom plate on the output} 3650 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3760 480 0 0 {name=C7 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {lab_pin.sym} 3760 450 0 1 {name=l85 sig_type=std_logic lab=plate2}
+C {lab_pin.sym} 3760 510 0 1 {name=l86 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 3920 480 0 0 {name=C8 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {lab_pin.sym} 3920 450 0 1 {name=l87 sig_type=std_logic lab=plate2}
+C {lab_pin.sym} 3920 510 0 1 {name=l88 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 4080 480 0 0 {name=C9 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {lab_pin.sym} 4080 450 0 1 {name=l89 sig_type=std_logic lab=plate2}
+C {lab_pin.sym} 4080 510 0 1 {name=l90 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cpara.sym} 3600 640 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3600 610 0 1 {name=l91 sig_type=std_logic lab=plate2}
+C {lab_pin.sym} 3600 670 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {wire load, switched plate} 3650 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 0 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5420 -30 0 1 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5380 0 0 0 {name=l94 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 5420 30 0 1 {name=l95 sig_type=std_logic lab=d3_b}
+C {lab_pin.sym} 5420 0 0 1 {name=l96 sig_type=std_logic lab=vdd}
+T {inverter for the complement of d3} 5470 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 0 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6320 -30 0 1 {name=l97 sig_type=std_logic lab=d3_b}
+C {lab_pin.sym} 6280 0 0 0 {name=l98 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 6320 30 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6320 0 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {inverter, NMOS half} 6370 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 160 0 0 {name=M21 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 130 0 1 {name=l101 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 5380 160 0 0 {name=l102 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 5420 190 0 1 {name=l103 sig_type=std_logic lab=plate3}
+C {lab_pin.sym} 5420 160 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {series switch at the virtual ground, L=0.5u for the lower threshold; 16u for 8 unit(s), so every branch has the same Ron C} 5470 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6300 160 0 0 {name=M22 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6320 130 0 1 {name=l105 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 6280 160 0 0 {name=l106 sig_type=std_logic lab=d3_b}
+C {lab_pin.sym} 6320 190 0 1 {name=l107 sig_type=std_logic lab=plate3}
+C {lab_pin.sym} 6320 160 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {PMOS half, twice the NMOS width} 6370 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 320 0 0 {name=M23 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 290 0 1 {name=l109 sig_type=std_logic lab=plate3}
+C {lab_pin.sym} 5380 320 0 0 {name=l110 sig_type=std_logic lab=d3_b}
+C {lab_pin.sym} 5420 350 0 1 {name=l111 sig_type=std_logic lab=out}
+C {lab_pin.sym} 5420 320 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {shorts the idle branch, so it holds no charge; small, only its leakage matters} 5470 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6300 320 0 0 {name=M24 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6320 290 0 1 {name=l113 sig_type=std_logic lab=plate3}
+C {lab_pin.sym} 6280 320 0 0 {name=l114 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 6320 350 0 1 {name=l115 sig_type=std_logic lab=out}
+C {lab_pin.sym} 6320 320 0 1 {name=l116 sig_type=std_logic lab=vdd}
+T {PMOS half, for outputs above mid-rail} 6370 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5400 480 0 0 {name=C11 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {lab_pin.sym} 5400 450 0 1 {name=l117 sig_type=std_logic lab=plate3}
+C {lab_pin.sym} 5400 510 0 1 {name=l118 sig_type=std_logic lab=out}
+T {8 unit(s) of 0.333 pF, bottom plate on the output} 5450 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5560 480 0 0 {name=C12 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {lab_pin.sym} 5560 450 0 1 {name=l119 sig_type=std_logic lab=plate3}
+C {lab_pin.sym} 5560 510 0 1 {name=l120 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 5720 480 0 0 {name=C13 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {lab_pin.sym} 5720 450 0 1 {name=l121 sig_type=std_logic lab=plate3}
+C {lab_pin.sym} 5720 510 0 1 {name=l122 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 5880 480 0 0 {name=C14 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {lab_pin.sym} 5880 450 0 1 {name=l123 sig_type=std_logic lab=plate3}
+C {lab_pin.sym} 5880 510 0 1 {name=l124 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 6040 480 0 0 {name=C15 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {lab_pin.sym} 6040 450 0 1 {name=l125 sig_type=std_logic lab=plate3}
+C {lab_pin.sym} 6040 510 0 1 {name=l126 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 6200 480 0 0 {name=C16 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {lab_pin.sym} 6200 450 0 1 {name=l127 sig_type=std_logic lab=plate3}
+C {lab_pin.sym} 6200 510 0 1 {name=l128 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 6360 480 0 0 {name=C17 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {lab_pin.sym} 6360 450 0 1 {name=l129 sig_type=std_logic lab=plate3}
+C {lab_pin.sym} 6360 510 0 1 {name=l130 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 6520 480 0 0 {name=C18 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {lab_pin.sym} 6520 450 0 1 {name=l131 sig_type=std_logic lab=plate3}
+C {lab_pin.sym} 6520 510 0 1 {name=l132 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cpara.sym} 5400 640 0 0 {name=C19 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 5400 610 0 1 {name=l133 sig_type=std_logic lab=plate3}
+C {lab_pin.sym} 5400 670 0 1 {name=l134 sig_type=std_logic lab=vss}
+T {wire load, switched plate} 5450 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C20 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l135 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 0 830 0 1 {name=l136 sig_type=std_logic lab=out}
-T {fixed part, 22 units: C(7) = 29 units = 9.8 pF, so RC is nominal at code 7} 50 790 0 0 0.2 0.2 {}
+T {fixed part, 22 units: C(7) = 29 units = 9.7 pF, so RC is nominal at code 7} 50 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 160 800 0 0 {name=C21 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
 C {lab_pin.sym} 160 770 0 1 {name=l137 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 160 830 0 1 {name=l138 sig_type=std_logic lab=out}
@@ -293,7 +293,7 @@ C {sg13g2_pr/cap_cpara.sym} 0 1120 0 0 {name=C42 model=cparasitic C=90f spicepre
 C {lab_pin.sym} 0 1090 0 1 {name=l179 sig_type=std_logic lab=out}
 C {lab_pin.sym} 0 1150 0 1 {name=l180 sig_type=std_logic lab=vss}
 T {bottom plates of 37 units to substrate, about 2.4 fF each} 50 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 1120 0 0 {name=C43 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 1090 0 1 {name=l181 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 700 1150 0 1 {name=l182 sig_type=std_logic lab=vss}
-T {wire load, virtual ground} 750 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 1120 0 0 {name=C43 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 900 1090 0 1 {name=l181 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 900 1150 0 1 {name=l182 sig_type=std_logic lab=vss}
+T {wire load, virtual ground} 950 1110 0 0 0.2 0.2 {}

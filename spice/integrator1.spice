@@ -2,29 +2,32 @@
 
 .subckt integrator1 inp inn vgp vgn v1p v1n v2p v2n d0 d1 d2 d3 cal vcm ib vdd vss
 
-* amplifier: vgp on the + input, so v1p rises with vgp
+* place the amplifier, vgp on its + input
 xamp vgp vgn v1p v1n vcm ib vdd vss ota1
 
-* calibration enable complement
+* invert the calibration enable
 xcalbp cal_b cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xcalbn cal_b cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
-* input resistors, 2 x 50 kOhm per leg at the width of the DAC resistor
+* split each input resistor at its midpoint
+* Each leg is 2 x 50 kOhm of rppd at 2 um, the width of the DAC's reference resistor, so Idac R tracks.
 xrinp1 inp midp vss rppd w=2u l=386.6u m=1 b=0
 xrinp2 midp innerp vss rppd w=2u l=386.6u m=1 b=0
 xrinn1 inn midn vss rppd w=2u l=386.6u m=1 b=0
 xrinn2 midn innern vss rppd w=2u l=386.6u m=1 b=0
 
-* series switches, open while cal = 1
+* open the series switches during calibration
 xserp innerp vgp cal_b vdd vss tgate
 xsern innern vgn cal_b vdd vss tgate
 
-* midpoints to vcm while cal = 1, so a live sensor sees only R/2
+* tie the midpoints to vcm during calibration
+* A live sensor then sees only R/2 to vcm, and nothing reaches the virtual grounds.
 xmidp midp vcm cal vdd vss tgate
 xmidn midn vcm cal vdd vss tgate
 
-* calibration resistors, 100 kOhm from each virtual ground to vcm while cal = 1
-* The switch sits at the virtual ground, so in normal operation only its off capacitance loads that node.
+* connect the calibration resistors during calibration
+* Each switch sits at its virtual ground, so in normal operation that node sees only the switch's
+* off capacitance, not the resistor's 0.13 pF to substrate.
 xcalp vgp calp cal vdd vss tgate
 xcaln vgn caln cal vdd vss tgate
 xrcalp1 calp calmidp vss rppd w=2u l=386.6u m=1 b=0
@@ -32,8 +35,9 @@ xrcalp2 calmidp vcm vss rppd w=2u l=386.6u m=1 b=0
 xrcaln1 caln calmidn vss rppd w=2u l=386.6u m=1 b=0
 xrcaln2 calmidn vcm vss rppd w=2u l=386.6u m=1 b=0
 
-* resonator: v2 divider of 1/50 to vcm, then Rg = 500 kOhm into the virtual ground
-* Equivalent to 25 MOhm from v2. v2n drives vgp so that the path subtracts from v1.
+* feed v2 back through a 1/50 divider and Rg
+* The divider (250 kOhm over 5.1 kOhm to vcm) and Rg = 500 kOhm act as 25 MOhm from v2. v2n drives vgp,
+* so the path subtracts from v1. Every segment but the 5.1 kOhm one is a 50 kOhm input-resistor unit.
 xrtopn1 v2n topn1 vss rppd w=2u l=386.6u m=1 b=0
 xrtopn2 topn1 topn2 vss rppd w=2u l=386.6u m=1 b=0
 xrtopn3 topn2 topn3 vss rppd w=2u l=386.6u m=1 b=0
@@ -67,11 +71,11 @@ xrgn8 rgn7 rgn8 vss rppd w=2u l=386.6u m=1 b=0
 xrgn9 rgn8 rgn9 vss rppd w=2u l=386.6u m=1 b=0
 xrgn10 rgn9 vgn vss rppd w=2u l=386.6u m=1 b=0
 
-* feedback arrays: v1n back to vgp, v1p back to vgn
+* close the loops with the arrays
 xarrayp vgp v1n d0 d1 d2 d3 vdd vss caparray
 xarrayn vgn v1p d0 d1 d2 d3 vdd vss caparray
 
-* wire loads at the virtual grounds
+* add wire loads at the virtual grounds
 xwirep vgp vss cparasitic C=20f
 xwiren vgn vss cparasitic C=20f
 
