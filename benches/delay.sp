@@ -1,7 +1,8 @@
 * Sampling instant to DAC switching: clock generator, summer, comparator, latch and DAC
 
 
-vsup vdd 0 {vdd}
+* supply ramp from zero, since the latch and the reference have no reliable operating point together
+vsup vdd 0 pwl(0 0 1u {vdd})
 
 * clock through an inverter pair with real edges
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 194.3125n 390.625n)
@@ -40,20 +41,21 @@ rdn outn vgn_hold 1
 
 .option method=gear
 .control
-tran 50p 2.4u 0 100p
-let half = vdd/2
+tran 50p 4.4u 0 100p uic
+let half = 0.5*v(vdd)[length(v(vdd))-1]
 let idac = i(vvgp)
-let ihigh = vecmax(idac)
-let ilow = vecmin(idac)
-let imid = (ihigh + ilow)/2
-meas tran t_sample1 when v(phi1e)=half fall=1 td=1000n
-meas tran t_dac1 when idac=imid cross=1 td=1000n
-meas tran t_sample2 when v(phi1e)=half fall=1 td=1390n
-meas tran t_dac2 when idac=imid cross=1 td=1390n
+meas tran ibefore find idac at=3.2u
+meas tran iafter find idac at=3.6u
+let imid = (ibefore + iafter)/2
+let idac_step_ua = abs(iafter - ibefore)*1e6
+meas tran t_sample1 when v(phi1e)=half fall=1 td=3000n
+meas tran t_dac1 when idac=imid cross=1 td=3000n
+meas tran t_sample2 when v(phi1e)=half fall=1 td=3390n
+meas tran t_dac2 when idac=imid cross=1 td=3390n
 let delay1 = (t_dac1 - t_sample1)*1e9
 let delay2 = (t_dac2 - t_sample2)*1e9
 let sampling_to_dac_ns = max(delay1, delay2)
 let eld_pct = sampling_to_dac_ns/390.625*100
-print delay1 delay2 sampling_to_dac_ns eld_pct
+print idac_step_ua delay1 delay2 sampling_to_dac_ns eld_pct
 .endc
 .end

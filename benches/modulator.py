@@ -55,7 +55,7 @@ vcal cal 0 {cal}
 xdut inp inn clk d0 d1 d2 d3 cal bit vdd 0 modulator
 cbit bit 0 20f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .save v(bit) i(vsup)
 .control
 tran 1n {stop} 0 {tmax} uic

@@ -93,13 +93,10 @@ C {lab_pin.sym} 2680 320 0 0 {name=l50 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2720 350 0 1 {name=l51 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2720 320 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {PMOS half, for outputs above mid-rail} 2770 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 480 0 0 {name=C3 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 480 0 0 {name=C3 model=cap_cmim w=14.85u l=14.85u m=2 spiceprefix=X}
 C {lab_pin.sym} 1800 450 0 1 {name=l53 sig_type=std_logic lab=plate1}
 C {lab_pin.sym} 1800 510 0 1 {name=l54 sig_type=std_logic lab=out}
-T {2 unit(s) of 0.333 pF, bottom plate on the output} 1850 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1960 480 0 0 {name=C4 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 1960 450 0 1 {name=l55 sig_type=std_logic lab=plate1}
-C {lab_pin.sym} 1960 510 0 1 {name=l56 sig_type=std_logic lab=out}
+T {2 units of 0.333 pF as m=2, bottom plate on the output} 1850 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 640 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1800 610 0 1 {name=l57 sig_type=std_logic lab=plate1}
 C {lab_pin.sym} 1800 670 0 1 {name=l58 sig_type=std_logic lab=vss}
@@ -140,19 +137,10 @@ C {lab_pin.sym} 4480 320 0 0 {name=l80 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 4520 350 0 1 {name=l81 sig_type=std_logic lab=out}
 C {lab_pin.sym} 4520 320 0 1 {name=l82 sig_type=std_logic lab=vdd}
 T {PMOS half, for outputs above mid-rail} 4570 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 480 0 0 {name=C6 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3600 480 0 0 {name=C6 model=cap_cmim w=14.85u l=14.85u m=4 spiceprefix=X}
 C {lab_pin.sym} 3600 450 0 1 {name=l83 sig_type=std_logic lab=plate2}
 C {lab_pin.sym} 3600 510 0 1 {name=l84 sig_type=std_logic lab=out}
 T {4 unit(s) of 0.333 pF, bottom plate on the output} 3650 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3760 480 0 0 {name=C7 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 3760 450 0 1 {name=l85 sig_type=std_logic lab=plate2}
-C {lab_pin.sym} 3760 510 0 1 {name=l86 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 3920 480 0 0 {name=C8 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 3920 450 0 1 {name=l87 sig_type=std_logic lab=plate2}
-C {lab_pin.sym} 3920 510 0 1 {name=l88 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 4080 480 0 0 {name=C9 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 4080 450 0 1 {name=l89 sig_type=std_logic lab=plate2}
-C {lab_pin.sym} 4080 510 0 1 {name=l90 sig_type=std_logic lab=out}
 C {sg13g2_pr/cap_cpara.sym} 3600 640 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 3600 610 0 1 {name=l91 sig_type=std_logic lab=plate2}
 C {lab_pin.sym} 3600 670 0 1 {name=l92 sig_type=std_logic lab=vss}
@@ -193,102 +181,18 @@ C {lab_pin.sym} 6280 320 0 0 {name=l114 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 6320 350 0 1 {name=l115 sig_type=std_logic lab=out}
 C {lab_pin.sym} 6320 320 0 1 {name=l116 sig_type=std_logic lab=vdd}
 T {PMOS half, for outputs above mid-rail} 6370 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5400 480 0 0 {name=C11 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5400 480 0 0 {name=C11 model=cap_cmim w=14.85u l=14.85u m=8 spiceprefix=X}
 C {lab_pin.sym} 5400 450 0 1 {name=l117 sig_type=std_logic lab=plate3}
 C {lab_pin.sym} 5400 510 0 1 {name=l118 sig_type=std_logic lab=out}
 T {8 unit(s) of 0.333 pF, bottom plate on the output} 5450 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5560 480 0 0 {name=C12 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 5560 450 0 1 {name=l119 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 5560 510 0 1 {name=l120 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 5720 480 0 0 {name=C13 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 5720 450 0 1 {name=l121 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 5720 510 0 1 {name=l122 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 5880 480 0 0 {name=C14 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 5880 450 0 1 {name=l123 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 5880 510 0 1 {name=l124 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 6040 480 0 0 {name=C15 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 6040 450 0 1 {name=l125 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 6040 510 0 1 {name=l126 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 6200 480 0 0 {name=C16 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 6200 450 0 1 {name=l127 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 6200 510 0 1 {name=l128 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 6360 480 0 0 {name=C17 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 6360 450 0 1 {name=l129 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 6360 510 0 1 {name=l130 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 6520 480 0 0 {name=C18 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 6520 450 0 1 {name=l131 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 6520 510 0 1 {name=l132 sig_type=std_logic lab=out}
 C {sg13g2_pr/cap_cpara.sym} 5400 640 0 0 {name=C19 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 5400 610 0 1 {name=l133 sig_type=std_logic lab=plate3}
 C {lab_pin.sym} 5400 670 0 1 {name=l134 sig_type=std_logic lab=vss}
 T {wire load, switched plate} 5450 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C20 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C20 model=cap_cmim w=14.85u l=14.85u m=22 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l135 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 0 830 0 1 {name=l136 sig_type=std_logic lab=out}
 T {fixed part, 22 units: C(7) = 29 units = 9.7 pF, so RC is nominal at code 7} 50 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 160 800 0 0 {name=C21 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 160 770 0 1 {name=l137 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 160 830 0 1 {name=l138 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 320 800 0 0 {name=C22 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 320 770 0 1 {name=l139 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 320 830 0 1 {name=l140 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 480 800 0 0 {name=C23 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 480 770 0 1 {name=l141 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 480 830 0 1 {name=l142 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 640 800 0 0 {name=C24 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 640 770 0 1 {name=l143 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 640 830 0 1 {name=l144 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C25 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 770 0 1 {name=l145 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 800 830 0 1 {name=l146 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 960 800 0 0 {name=C26 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 960 770 0 1 {name=l147 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 960 830 0 1 {name=l148 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 1120 800 0 0 {name=C27 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 1120 770 0 1 {name=l149 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1120 830 0 1 {name=l150 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 1280 800 0 0 {name=C28 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 770 0 1 {name=l151 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1280 830 0 1 {name=l152 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 1440 800 0 0 {name=C29 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 1440 770 0 1 {name=l153 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1440 830 0 1 {name=l154 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=C30 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 770 0 1 {name=l155 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1600 830 0 1 {name=l156 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=C31 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 930 0 1 {name=l157 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 0 990 0 1 {name=l158 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 160 960 0 0 {name=C32 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 160 930 0 1 {name=l159 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 160 990 0 1 {name=l160 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 320 960 0 0 {name=C33 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 320 930 0 1 {name=l161 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 320 990 0 1 {name=l162 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 480 960 0 0 {name=C34 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 480 930 0 1 {name=l163 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 480 990 0 1 {name=l164 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 640 960 0 0 {name=C35 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 640 930 0 1 {name=l165 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 640 990 0 1 {name=l166 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 800 960 0 0 {name=C36 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 930 0 1 {name=l167 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 800 990 0 1 {name=l168 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 960 960 0 0 {name=C37 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 960 930 0 1 {name=l169 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 960 990 0 1 {name=l170 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 1120 960 0 0 {name=C38 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 1120 930 0 1 {name=l171 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1120 990 0 1 {name=l172 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 1280 960 0 0 {name=C39 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 930 0 1 {name=l173 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1280 990 0 1 {name=l174 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 1440 960 0 0 {name=C40 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 1440 930 0 1 {name=l175 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1440 990 0 1 {name=l176 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 1600 960 0 0 {name=C41 model=cap_cmim w=14.85u l=14.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 930 0 1 {name=l177 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1600 990 0 1 {name=l178 sig_type=std_logic lab=out}
 C {sg13g2_pr/cap_cpara.sym} 0 1120 0 0 {name=C42 model=cparasitic C=90f spiceprefix=X}
 C {lab_pin.sym} 0 1090 0 1 {name=l179 sig_type=std_logic lab=out}
 C {lab_pin.sym} 0 1150 0 1 {name=l180 sig_type=std_logic lab=vss}

@@ -5,10 +5,6 @@
 * place the amplifier, vgp on its + input
 xamp vgp vgn v1p v1n vcm ib vdd vss ota1
 
-* invert the calibration enable
-xcalbp cal_b cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xcalbn cal_b cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-
 * split each input resistor at its midpoint
 * Each leg is 2 x 50 kOhm of rppd at 2 um, the width of the DAC's reference resistor, so Idac R tracks.
 xrinp1 inp midp vss rppd w=2u l=386.6u m=1 b=0
@@ -17,8 +13,22 @@ xrinn1 inn midn vss rppd w=2u l=386.6u m=1 b=0
 xrinn2 midn innern vss rppd w=2u l=386.6u m=1 b=0
 
 * open the series switches during calibration
-xserp innerp vgp cal_b vdd vss tgate
-xsern innern vgn cal_b vdd vss tgate
+* Each series switch is six PMOS devices gated by cal, with their well on the virtual ground. A
+* transmission gate here ran in moderate inversion at slow_cold, and its on-resistance, which carries the
+* full-scale current, moved 8%/V with vdd through the NMOS gate and the PMOS body. This switch has no
+* terminal on vdd, so only the virtual ground's own slow common-mode movement reaches it.
+xserp1 innerp cal vgp vgp sg13_lv_pmos w=32u l=0.25u ng=8 m=1
+xserp2 innerp cal vgp vgp sg13_lv_pmos w=32u l=0.25u ng=8 m=1
+xserp3 innerp cal vgp vgp sg13_lv_pmos w=32u l=0.25u ng=8 m=1
+xserp4 innerp cal vgp vgp sg13_lv_pmos w=32u l=0.25u ng=8 m=1
+xserp5 innerp cal vgp vgp sg13_lv_pmos w=32u l=0.25u ng=8 m=1
+xserp6 innerp cal vgp vgp sg13_lv_pmos w=32u l=0.25u ng=8 m=1
+xsern1 innern cal vgn vgn sg13_lv_pmos w=32u l=0.25u ng=8 m=1
+xsern2 innern cal vgn vgn sg13_lv_pmos w=32u l=0.25u ng=8 m=1
+xsern3 innern cal vgn vgn sg13_lv_pmos w=32u l=0.25u ng=8 m=1
+xsern4 innern cal vgn vgn sg13_lv_pmos w=32u l=0.25u ng=8 m=1
+xsern5 innern cal vgn vgn sg13_lv_pmos w=32u l=0.25u ng=8 m=1
+xsern6 innern cal vgn vgn sg13_lv_pmos w=32u l=0.25u ng=8 m=1
 
 * tie the midpoints to vcm during calibration
 * A live sensor then sees only R/2 to vcm, and nothing reaches the virtual grounds.
@@ -30,53 +40,27 @@ xmidn midn vcm cal vdd vss tgate
 * off capacitance, not the resistor's 0.13 pF to substrate.
 xcalp vgp calp cal vdd vss tgate
 xcaln vgn caln cal vdd vss tgate
-xrcalp1 calp calmidp vss rppd w=2u l=386.6u m=1 b=0
-xrcalp2 calmidp vcm vss rppd w=2u l=386.6u m=1 b=0
-xrcaln1 caln calmidn vss rppd w=2u l=386.6u m=1 b=0
-xrcaln2 calmidn vcm vss rppd w=2u l=386.6u m=1 b=0
+xrcalp calp vcm vss rppd w=2u l=773.2u m=1 b=0
+xrcaln caln vcm vss rppd w=2u l=773.2u m=1 b=0
 
-* feed v2 back through a 1/50 divider and Rg
-* The divider (250 kOhm over 5.1 kOhm to vcm) and Rg = 500 kOhm act as 25 MOhm from v2. v2n drives vgp,
-* so the path subtracts from v1. Every segment but the 5.1 kOhm one is a 50 kOhm input-resistor unit.
-xrtopn1 v2n topn1 vss rppd w=2u l=386.6u m=1 b=0
-xrtopn2 topn1 topn2 vss rppd w=2u l=386.6u m=1 b=0
-xrtopn3 topn2 topn3 vss rppd w=2u l=386.6u m=1 b=0
-xrtopn4 topn3 topn4 vss rppd w=2u l=386.6u m=1 b=0
-xrtopn5 topn4 tapn vss rppd w=2u l=386.6u m=1 b=0
-xrbotn tapn vcm vss rppd w=2u l=39.1u m=1 b=0
-xrtopp1 v2p topp1 vss rppd w=2u l=386.6u m=1 b=0
-xrtopp2 topp1 topp2 vss rppd w=2u l=386.6u m=1 b=0
-xrtopp3 topp2 topp3 vss rppd w=2u l=386.6u m=1 b=0
-xrtopp4 topp3 topp4 vss rppd w=2u l=386.6u m=1 b=0
-xrtopp5 topp4 tapp vss rppd w=2u l=386.6u m=1 b=0
-xrbotp tapp vcm vss rppd w=2u l=39.1u m=1 b=0
-xrgp1 tapn rgp1 vss rppd w=2u l=386.6u m=1 b=0
-xrgp2 rgp1 rgp2 vss rppd w=2u l=386.6u m=1 b=0
-xrgp3 rgp2 rgp3 vss rppd w=2u l=386.6u m=1 b=0
-xrgp4 rgp3 rgp4 vss rppd w=2u l=386.6u m=1 b=0
-xrgp5 rgp4 rgp5 vss rppd w=2u l=386.6u m=1 b=0
-xrgp6 rgp5 rgp6 vss rppd w=2u l=386.6u m=1 b=0
-xrgp7 rgp6 rgp7 vss rppd w=2u l=386.6u m=1 b=0
-xrgp8 rgp7 rgp8 vss rppd w=2u l=386.6u m=1 b=0
-xrgp9 rgp8 rgp9 vss rppd w=2u l=386.6u m=1 b=0
-xrgp10 rgp9 vgp vss rppd w=2u l=386.6u m=1 b=0
-xrgn1 tapp rgn1 vss rppd w=2u l=386.6u m=1 b=0
-xrgn2 rgn1 rgn2 vss rppd w=2u l=386.6u m=1 b=0
-xrgn3 rgn2 rgn3 vss rppd w=2u l=386.6u m=1 b=0
-xrgn4 rgn3 rgn4 vss rppd w=2u l=386.6u m=1 b=0
-xrgn5 rgn4 rgn5 vss rppd w=2u l=386.6u m=1 b=0
-xrgn6 rgn5 rgn6 vss rppd w=2u l=386.6u m=1 b=0
-xrgn7 rgn6 rgn7 vss rppd w=2u l=386.6u m=1 b=0
-xrgn8 rgn7 rgn8 vss rppd w=2u l=386.6u m=1 b=0
-xrgn9 rgn8 rgn9 vss rppd w=2u l=386.6u m=1 b=0
-xrgn10 rgn9 vgn vss rppd w=2u l=386.6u m=1 b=0
+* feed v2 back through a 1/20 divider and Rg
+* The divider (380 kOhm over 20 kOhm to vcm) and Rg = 418 kOhm act as 8.7 MOhm from v2, for resonator
+* zeros at 11.5 kHz with k2 = 0.172. v2n drives vgp, so the path subtracts from v1. All at 2 um like the
+* input resistors, so the zeros follow the RC product; long bodies are drawn folded.
+xrtopn v2n tapn vss rppd w=2u l=2931.6u m=1 b=0
+xrbotn tapn vcm vss rppd w=2u l=154.0u m=1 b=0
+xrgp tapn vgp vss rppd w=2u l=3221.7u m=1 b=0
+xrtopp v2p tapp vss rppd w=2u l=2931.6u m=1 b=0
+xrbotp tapp vcm vss rppd w=2u l=154.0u m=1 b=0
+xrgn tapp vgn vss rppd w=2u l=3221.7u m=1 b=0
 
 * close the loops with the arrays
 xarrayp vgp v1n d0 d1 d2 d3 vdd vss caparray
 xarrayn vgn v1p d0 d1 d2 d3 vdd vss caparray
 
 * add wire loads at the virtual grounds
-xwirep vgp vss cparasitic C=20f
-xwiren vgn vss cparasitic C=20f
+* The shared n-well of each series switch adds about 60 fF to substrate.
+xwirep vgp vss cparasitic C=80f
+xwiren vgn vss cparasitic C=80f
 
 .ends integrator1
