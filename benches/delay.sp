@@ -56,6 +56,10 @@ let delay1 = (t_dac1 - t_sample1)*1e9
 let delay2 = (t_dac2 - t_sample2)*1e9
 let sampling_to_dac_ns = max(delay1, delay2)
 let eld_pct = sampling_to_dac_ns/390.625*100
-print idac_step_ua delay1 delay2 sampling_to_dac_ns eld_pct
+
+* mean DAC current over two toggling periods: zero for symmetric edges
+meas tran itoggle avg idac from=3.2u to=3.98125u
+let edge_error_pct = itoggle/(idac_step_ua*0.5e-6)*100
+print idac_step_ua delay1 delay2 sampling_to_dac_ns eld_pct edge_error_pct
 .endc
 .end

@@ -50,8 +50,9 @@ foreach b 1 0
   let firstbal = -2*i(vmdacp)*rleg
   set bal = "$&firstbal"
   set stride = 0.005
+  set lastsign = 0
   set step = 0
-  while $step < 12
+  while $step < 20
     alterparam vbal=$bal
     reset
     op
@@ -63,9 +64,20 @@ foreach b 1 0
     if abs(v1) < 0.5
       let nextbal = $bal - v1*rleg/5e6
     else
-      let nextbal = $bal - $stride*v1/abs(v1)
-      let nextstride = 2*$stride
+      * Widen the step while v1 keeps its sign, and narrow it once the sign flips.
+      let direction = v1/abs(v1)
+      if $lastsign = 0
+        let nextstride = $stride
+      else
+        if direction = $lastsign
+          let nextstride = 2*$stride
+        else
+          let nextstride = $stride/2
+        end
+      end
       set stride = "$&nextstride"
+      set lastsign = "$&direction"
+      let nextbal = $bal - $stride*direction
     end
     set bal = "$&nextbal"
     let nextstep = $step + 1

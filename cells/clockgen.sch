@@ -171,18 +171,18 @@ C {lab_pin.sym} 480 740 0 0 {name=l102 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 520 770 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 740 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {phase 2 driver} 560 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 740 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 740 0 0 {name=M27 l=6u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 770 0 1 {name=l105 sig_type=std_logic lab=phic_b}
 C {lab_pin.sym} 880 740 0 0 {name=l106 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 920 710 0 1 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 740 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {comparator clock follows phase 2} 960 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 740 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=6u: the comparator waits about 3 ns for the charge sharing} 960 780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 740 0 0 {name=M28 l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 710 0 1 {name=l109 sig_type=std_logic lab=phic_b}
 C {lab_pin.sym} 1280 740 0 0 {name=l110 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 1320 770 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 740 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {comparator clock follows phase 2} 1360 780 0 0 0.15 0.15 {}
+T {L=6u: the comparator waits about 3 ns for the charge sharing} 1360 780 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 740 0 0 {name=M37 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 770 0 1 {name=l113 sig_type=std_logic lab=phic}
 C {lab_pin.sym} 1680 740 0 0 {name=l114 sig_type=std_logic lab=phic_b}

@@ -48,7 +48,7 @@ C {lab_pin.sym} -320 480 0 0 {name=l22 sig_type=std_logic lab=prt}
 C {lab_pin.sym} -280 450 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 480 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {one finger of M17 at a quarter of its current} -240 520 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 480 0 0 {name=M7 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 480 0 0 {name=M7 w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 510 0 1 {name=l25 sig_type=std_logic lab=prt}
 C {lab_pin.sym} 200 480 0 0 {name=l26 sig_type=std_logic lab=pcc}
 C {lab_pin.sym} 240 450 0 1 {name=l27 sig_type=std_logic lab=rx}
@@ -124,19 +124,19 @@ C {lab_pin.sym} -320 1440 0 0 {name=l70 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -280 1410 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 1440 0 1 {name=l72 sig_type=std_logic lab=vdd}
 T {core source, 1 uA per finger} -240 1480 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 1440 0 0 {name=M18 w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 1440 0 0 {name=M18 w=32u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 1470 0 1 {name=l73 sig_type=std_logic lab=va}
 C {lab_pin.sym} 200 1440 0 0 {name=l74 sig_type=std_logic lab=pcc}
 C {lab_pin.sym} 240 1410 0 1 {name=l75 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 240 1440 0 1 {name=l76 sig_type=std_logic lab=x1}
-T {cascode, own well: no body effect} 280 1480 0 0 0.18 0.18 {}
+T {cascode, own well: no body effect; wide, so its low Vsg leaves M17 in saturation at slow_cold} 280 1480 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 1440 0 0 {name=M19 w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 1470 0 1 {name=l77 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 720 1440 0 0 {name=l78 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 760 1410 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 760 1440 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {matched to M17} 800 1480 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1440 0 0 {name=M20 w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1440 0 0 {name=M20 w=32u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1470 0 1 {name=l81 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1240 1440 0 0 {name=l82 sig_type=std_logic lab=pcc}
 C {lab_pin.sym} 1280 1410 0 1 {name=l83 sig_type=std_logic lab=x2}
@@ -222,7 +222,7 @@ C {lab_pin.sym} -320 2430 0 0 {name=l127 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -280 2400 0 1 {name=l128 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 2430 0 1 {name=l129 sig_type=std_logic lab=vdd}
 T {matched to M17} -240 2470 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 2430 0 0 {name=M22 w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 2430 0 0 {name=M22 w=32u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 2460 0 1 {name=l130 sig_type=std_logic lab=y3}
 C {lab_pin.sym} 200 2430 0 0 {name=l131 sig_type=std_logic lab=pcc}
 C {lab_pin.sym} 240 2400 0 1 {name=l132 sig_type=std_logic lab=x3}
@@ -240,7 +240,7 @@ C {lab_pin.sym} 1240 2430 0 0 {name=l139 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1280 2400 0 1 {name=l140 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 2430 0 1 {name=l141 sig_type=std_logic lab=vdd}
 T {matched to M17} 1320 2470 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 2600 0 0 {name=M25 w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 2600 0 0 {name=M25 w=32u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 2630 0 1 {name=l142 sig_type=std_logic lab=y4}
 C {lab_pin.sym} -320 2600 0 0 {name=l143 sig_type=std_logic lab=pcc}
 C {lab_pin.sym} -280 2570 0 1 {name=l144 sig_type=std_logic lab=x4}

@@ -84,49 +84,49 @@ C {lab_pin.sym} 2080 260 0 0 {name=l38 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} 2120 230 0 1 {name=l39 sig_type=std_logic lab=v2p}
 C {lab_pin.sym} 2120 260 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {PMOS half of the gate} 2160 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 420 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 420 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 390 0 1 {name=l41 sig_type=std_logic lab=a1p}
 C {lab_pin.sym} 80 420 0 0 {name=l42 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 120 450 0 1 {name=l43 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 120 420 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {shares in a few ns} 160 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 420 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Ron about 1 kOhm: shares within the comparator's wait} 160 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 420 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 450 0 1 {name=l45 sig_type=std_logic lab=a1p}
 C {lab_pin.sym} 480 420 0 0 {name=l46 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 520 390 0 1 {name=l47 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 520 420 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {PMOS half of the gate} 560 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 420 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 420 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 390 0 1 {name=l49 sig_type=std_logic lab=a2p}
 C {lab_pin.sym} 880 420 0 0 {name=l50 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 920 450 0 1 {name=l51 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 920 420 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {shares in a few ns} 960 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 420 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Ron about 1 kOhm: shares within the comparator's wait} 960 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 420 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 450 0 1 {name=l53 sig_type=std_logic lab=a2p}
 C {lab_pin.sym} 1280 420 0 0 {name=l54 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 1320 390 0 1 {name=l55 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1320 420 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {PMOS half of the gate} 1360 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 420 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 420 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 390 0 1 {name=l57 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 1680 420 0 0 {name=l58 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 1720 450 0 1 {name=l59 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1720 420 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {shares in a few ns} 1760 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 420 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Ron about 1 kOhm: shares within the comparator's wait} 1760 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 420 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 450 0 1 {name=l61 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 2080 420 0 0 {name=l62 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 2120 390 0 1 {name=l63 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2120 420 0 1 {name=l64 sig_type=std_logic lab=vdd}
 T {PMOS half of the gate} 2160 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 580 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 580 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 550 0 1 {name=l65 sig_type=std_logic lab=a2n}
 C {lab_pin.sym} 80 580 0 0 {name=l66 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 120 610 0 1 {name=l67 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 120 580 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {shares in a few ns} 160 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 580 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Ron about 1 kOhm: shares within the comparator's wait} 160 620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 580 0 0 {name=M16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 610 0 1 {name=l69 sig_type=std_logic lab=a2n}
 C {lab_pin.sym} 480 580 0 0 {name=l70 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 520 550 0 1 {name=l71 sig_type=std_logic lab=vcm}

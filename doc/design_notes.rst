@@ -14,13 +14,23 @@ Operating point of the whole loop
    benches therefore start from zero with a 1 us supply ramp and discard 16 start-up periods before the
    64 settling periods. The bias and reference settle in under 2 us at every corner (``startup`` bench).
 
+Comparator clock ahead of the charge sharing
+   The first whole-loop runs gave +0.5 FS densities of 0.478 and -0.493 at typical, with v2 swinging to
+   0.69 V differential. Read at the sampling instants, the decisions did not follow b1 v1 + b2 v2: the
+   comparator clock rose 0.3 ns after phase 2, while the summing capacitors shared their charge through
+   switches with a 0.5 ns time constant. The phase-2 switches of the summer are four times wider, and
+   the comparator clock now waits about 3 ns behind phase 2 through a long-channel inverter (``clock``
+   bench, phic_lag_ns at every corner).
+
 Time step collapse and run time
    The first whole-loop runs stopped with "timestep too small" after about 20 periods and took over
    8 s per period. The arrays were drawn as 37 separate unit capacitors per side, and the kit's MIM
    model puts 55 mOhm in series with each one, which gives internal nodes with femtosecond time
    constants. The fixed part and the binary branches are now one instance each with m units, which keeps
    the same capacitance and the same layout units, and the resistors of the first integrator are one
-   instance each. The integration method is Gear with reltol = 1e-3.
+   instance each. Runs still stopped at random clock edges ("timestep too small" at the clock buffer or
+   an input node, between 0.6 and 63 us). A 1e12 Ohm path to ground at every node and a gmin of 1e-10 S
+   let the same decks finish. The integration method is Gear with reltol = 1e-3.
 
 First integrator
 ----------------
