@@ -55,9 +55,8 @@ vcal cal 0 {cal}
 xdut inp inn clk d0 d1 d2 d3 cal bit vdd 0 modulator
 cbit bit 0 20f
 
-* A path to ground of 1e12 Ohm at every node and 1e-10 S across junctions keep Newton from stalling at
-* the clock edges; both are far below the circuit's own leakage.
-.option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-10
+* 1 fF at every node, the least wire load of any net, keeps Newton from stalling at the clock edges.
+.option method=gear reltol=1e-3 cshunt=1e-15
 .save v(bit) i(vsup)
 .control
 tran 1n {stop} 0 {tmax} uic

@@ -29,8 +29,11 @@ Time step collapse and run time
    constants. The fixed part and the binary branches are now one instance each with m units, which keeps
    the same capacitance and the same layout units, and the resistors of the first integrator are one
    instance each. Runs still stopped at random clock edges ("timestep too small" at the clock buffer or
-   an input node, between 0.6 and 63 us). A 1e12 Ohm path to ground at every node and a gmin of 1e-10 S
-   let the same decks finish. The integration method is Gear with reltol = 1e-3.
+   an input node, between 0.6 and 73 us), with Gear or trapezoidal integration, KLU, smaller TMAX and a
+   1e12 Ohm shunt at every node alike. A capacitance of 1 fF at every node (``cshunt``), the least wire
+   load of any net, let the same decks finish. A gmin of 1e-10 S also let them finish, but its current
+   discharged the floating summing and virtual-ground nodes and moved the densities by 2 to 5% FS, so it
+   is not used. The integration method is Gear with reltol = 1e-3.
 
 First integrator
 ----------------
