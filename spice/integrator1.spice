@@ -13,10 +13,9 @@ xrinn1 inn midn vss rppd w=2u l=386.6u m=1 b=0
 xrinn2 midn innern vss rppd w=2u l=386.6u m=1 b=0
 
 * open the series switches during calibration
-* Each series switch is six PMOS devices gated by cal, with their well on the virtual ground. A
-* transmission gate here ran in moderate inversion at slow_cold, and its on-resistance, which carries the
-* full-scale current, moved 8%/V with vdd through the NMOS gate and the PMOS body. This switch has no
-* terminal on vdd, so only the virtual ground's own slow common-mode movement reaches it.
+* Each switch is six PMOS devices with their gate on cal and their well on the virtual ground, so no
+* terminal sits on vdd. A transmission gate here carries the full-scale current in moderate inversion at
+* slow_cold, and its on-resistance moved 8%/V with vdd through the NMOS gate and the PMOS well.
 xserp1 innerp cal vgp vgp sg13_lv_pmos w=32u l=0.25u ng=8 m=1
 xserp2 innerp cal vgp vgp sg13_lv_pmos w=32u l=0.25u ng=8 m=1
 xserp3 innerp cal vgp vgp sg13_lv_pmos w=32u l=0.25u ng=8 m=1
@@ -58,8 +57,7 @@ xrgn tapp vgn vss rppd w=2u l=3221.7u m=1 b=0
 xarrayp vgp v1n d0 d1 d2 d3 vdd vss caparray
 xarrayn vgn v1p d0 d1 d2 d3 vdd vss caparray
 
-* add wire loads at the virtual grounds
-* The shared n-well of each series switch adds about 60 fF to substrate.
+* add wire loads at the virtual grounds, with 60 fF for the series switch's n-well
 xwirep vgp vss cparasitic C=80f
 xwiren vgn vss cparasitic C=80f
 
