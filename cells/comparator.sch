@@ -198,19 +198,31 @@ C {lab_pin.sym} 80 900 0 0 {name=l122 sig_type=std_logic lab=q}
 C {lab_pin.sym} 120 930 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 900 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {drives the DAC steering gates} 160 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 500 900 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 500 900 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 500 870 0 0 {name=l125 sig_type=std_logic lab=op}
 C {lab_pin.sym} 500 930 0 0 {name=l126 sig_type=std_logic lab=vss}
 T {wire load estimate} 540 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 900 900 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 900 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 900 870 0 0 {name=l127 sig_type=std_logic lab=on}
 C {lab_pin.sym} 900 930 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {wire load estimate} 940 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 900 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 870 0 0 {name=l129 sig_type=std_logic lab=bit}
+C {sg13g2_pr/cap_cpara.sym} 1300 900 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1300 870 0 0 {name=l129 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1300 930 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {wire load estimate} 1340 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 900 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1700 870 0 0 {name=l131 sig_type=std_logic lab=bitb}
+T {wire load estimate, input pair drain} 1340 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1700 900 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1700 870 0 0 {name=l131 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1700 930 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {wire load estimate} 1740 940 0 0 0.15 0.15 {}
+T {wire load estimate, input pair drain} 1740 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 900 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2100 870 0 0 {name=l133 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2100 930 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {wire load estimate, tail node} 2140 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1060 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 100 1030 0 0 {name=l135 sig_type=std_logic lab=bit}
+C {lab_pin.sym} 100 1090 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {wire load estimate} 140 1100 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 500 1060 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 500 1030 0 0 {name=l137 sig_type=std_logic lab=bitb}
+C {lab_pin.sym} 500 1090 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {wire load estimate} 540 1100 0 0 0.15 0.15 {}

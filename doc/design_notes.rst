@@ -105,6 +105,12 @@ Comparator hysteresis
    up to 5 mV. Two small inverters per side now isolate the latch, and the comparator resolves 0.5 mV in
    0.8 ns at typical and 1.8 ns at slow_cold.
 
+Newton stalls at the comparator decision
+   Even with the node capacitance, runs stopped at the comparator clock edge (about 205 ns into the
+   period), where the StrongARM regenerates from a millivolt input. Its inner nodes had no wire load in
+   the schematic. Estimated loads of 5 fF on both drains of the input pair, the tail and both outputs let
+   every run of the density bench finish at typical, and the decision still takes under 2 ns.
+
 Loop break of the common-mode feedback
    A 1 MH inductor that held the common-mode node at its DC level resonated with its 0.3 pF near 300 Hz
    and gave a false crossover. The bench ties that node to its DC level through 1e15 Ohm instead.
