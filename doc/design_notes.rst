@@ -22,6 +22,17 @@ Comparator clock ahead of the charge sharing
    the comparator clock now waits about 3 ns behind phase 2 through a long-channel inverter (``clock``
    bench, phic_lag_ns at every corner).
 
+Charge lost at each DAC transition (open)
+   At typical the +0.5 and -0.5 FS densities come out at 0.507 and -0.521 against 0.495 expected from
+   Idac R (``density`` bench decks rerun with the integrator outputs saved). Read period by period, the
+   first integrator's step is right within a few percent while the bit holds, but each period in which
+   the bit changes loses the charge of 22 to 57 ns of full DAC current, and the loss differs between the
+   two edges. Into a virtual ground held by a source, the DAC switches cleanly in 10 ns with no tail
+   (``delay`` bench with the DAC current saved), so the loss comes from the DAC working into the real
+   virtual ground of the first integrator. The cause is not found yet. It turns the transition density into
+   a gain error and an even-order error at +-0.5 FS, so the density rows that it moves stay on the pending
+   list.
+
 Time step collapse and run time
    The first whole-loop runs stopped with "timestep too small" after about 20 periods and took over
    8 s per period. The arrays were drawn as 37 separate unit capacitors per side, and the kit's MIM
@@ -61,8 +72,12 @@ PMOS cascode bias at 0.12 V at slow_cold
 Supply rejection of the input path
    With the DAC held static, the series switches at the virtual grounds carry the full-scale current, and
    their on-resistance follows vdd through the gate drive. PSRR was 26 dB at slow_cold with one 8u/16u
-   gate per leg. The tgate cell is now 16u/32u and the series switch is four gates per leg. The ``psrr``
-   row is still missed at slow_cold (listed on the pending list).
+   gate per leg, and 36 to 42 dB with four 16u/32u gates, because the gates run in moderate inversion
+   there and their resistance moved 8%/V with vdd. Each series switch is now six PMOS devices (32u/0.25u)
+   with the gate on cal and the n-well on the virtual ground, so no terminal sits on vdd (116 Ohm at
+   slow_cold). The reference's core sources also sat at the edge of saturation, and their mismatch made
+   Idac follow vdd by up to 0.5 %/V in some samples; wider cascodes give them headroom. The ``psrr`` row
+   now gives 55.0 dB at worst (slow_cold, 16 samples), and the 60 dB stretch row is still missed.
 
 Bias, reference and DAC
 -----------------------

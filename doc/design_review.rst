@@ -106,8 +106,9 @@ Second review
      - blocks calibration
      - Series switches at the virtual grounds open during calibration, and a separate 100 kOhm resistor
        from each virtual ground to vcm keeps the integrator's input resistance.
-     - ``density`` bench, calibration run with a full-scale DC input at every corner (row
-       ``calibration_input``).
+     - ``calisolation`` bench (row ``calibration_isolation``, 102 dB at worst); ``density`` bench,
+       calibration run with a full-scale DC input at every corner (row ``calibration_input``, met at
+       typical, no figure yet at slow_cold and fast_hot).
    * - 2
      - The model has no OTA output limit, so clipping at fast_hot is invisible to the SNDR and search rows.
      - risks SNDR
