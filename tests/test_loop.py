@@ -111,21 +111,3 @@ def test_cost_follows_rc_only():
     assert np.array_equal(mean[0], mean[1])
     assert not np.array_equal(mean[0], mean[2])
     assert np.all(mean > 0)
-
-
-def run_all():
-    tests = [(name, item) for name, item in globals().items() if name.startswith("test_") and callable(item)]
-    failed = 0
-    for name, item in tests:
-        try:
-            item()
-            print(f"PASS {name}", flush=True)
-        except Exception as error:
-            failed += 1
-            print(f"FAIL {name}: {error!r}", flush=True)
-    print(f"{len(tests) - failed} passed, {failed} failed")
-    return 1 if failed else 0
-
-
-if __name__ == "__main__":
-    sys.exit(run_all())

@@ -195,21 +195,3 @@ def test_decimated_variance_of_white_bits():
     record = decimate(bits, [1.0], 16, 1)
     assert near(variance(record, 4).mean(), np.sum(weights**2), 0.02 * np.sum(weights**2))
     assert np.allclose(decimate(np.ones((4096, 1)), [0.25, 0.25, 0.25, 0.25], 16, 4)[2:], 1.0)
-
-
-def run_all():
-    tests = [(name, item) for name, item in globals().items() if name.startswith("test_") and callable(item)]
-    failed = 0
-    for name, item in tests:
-        try:
-            item()
-            print(f"PASS {name}", flush=True)
-        except Exception as error:
-            failed += 1
-            print(f"FAIL {name}: {error}", flush=True)
-    print(f"{len(tests) - failed} passed, {failed} failed")
-    return 1 if failed else 0
-
-
-if __name__ == "__main__":
-    sys.exit(run_all())
