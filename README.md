@@ -109,7 +109,8 @@ time of each bench and prints `signoff/pending`.
 ## Loop design
 
 `loop/loop.py` designs the loop with a behavioural model and writes its tables to `loop/tables.md` and the
-ratios that the circuit uses to `loop/ratios.toml`. The design is k1 = 0.404 at code 7, k2 = 0.172,
+ratios that the circuit uses to `loop/ratios.toml`. The figures in this section come from its last run
+(`make loop`, behavioural model, no corner). The design is k1 = 0.404 at code 7, k2 = 0.172,
 b2/b1 = 2.33 and resonator zeros at 11.5 kHz (a 1/20 rppd divider at v2 and Rg = 418 kOhm, 8.7 MOhm in all).
 The -6 dBFS tone reaches about 73 dB of SQNR, with 8% of T allowed for excess loop delay.
 
