@@ -148,7 +148,7 @@ def run_density(folder):
 
 
 def run_overload(folder):
-    """64 periods at 1.25 FS, then zero input; density after settling."""
+    """1.25 FS through the start-up and 64 more periods, then zero input; density after settling."""
     overload = 64
     periods = overload + SETTLE + TAPS
     edge = (STARTUP + overload) * PERIOD
