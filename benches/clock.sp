@@ -25,12 +25,14 @@ meas tran t2_rise when v(phi2)=half rise=1 td=700n
 meas tran tc_rise when v(phic)=half rise=1 td=700n
 meas tran t2_fall when v(phi2)=half fall=1 td=700n
 meas tran t1e_rise when v(phi1e)=half rise=1 td=1100n
+meas tran tc_fall when v(phic)=half fall=1 td=1100n
 let edge_lead_ns = (t1_fall - t1e_fall)*1e9
 let gap12 = t2_rise - t1_fall
 let gap21 = t1e_rise - t2_fall
 let gap_ns = 1e9*min(gap12, gap21)
 let phic_lag_ns = (tc_rise - t2_rise)*1e9
 let phi1_high_ns = (t1_fall - t1_rise)*1e9
-print edge_lead_ns gap_ns phic_lag_ns phi1_high_ns
+let phic_margin_ns = (t1e_rise - tc_fall)*1e9
+print edge_lead_ns gap_ns phic_lag_ns phi1_high_ns phic_margin_ns
 .endc
 .end

@@ -21,7 +21,13 @@ SETTLE = 64
 TAPS = 128
 BIT_DELAY = 150e-9
 SAMPLING_INSTANT = 196e-9
+DECISION_WINDOW = 30e-9
 CODE = 7
+
+# Transient options chosen by the accuracy study (design notes): the cheapest set whose densities agree
+# with the reltol 1e-5 reference within 0.002 FS and that finishes at every corner.
+OPTIONS = "method=gear reltol=1e-4"
+TMAX = 4e-9
 
 DECK = """* modulator at {label}
 .include "{header}"
@@ -55,11 +61,11 @@ vcal cal 0 {cal}
 xdut inp inn clk d0 d1 d2 d3 cal bit vdd 0 modulator
 cbit bit 0 20f
 
-* 1 fF at every node, the least wire load of any net, keeps Newton from stalling at the clock edges.
-.option method=gear reltol=1e-3 cshunt=1e-15
+.option {options}
 .save v(bit) i(vsup)
 .control
 tran 1n {stop} 0 {tmax} uic
+rusage time
 meas tran supply_a avg i(vsup) from={measure_from} to={stop}
 let power_mw = -supply_a*{vdd}*1e3
 print power_mw
@@ -76,7 +82,7 @@ def level(volts):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in volts) + ")"
 
 
-def deck(label, folder, drive, periods, cal=0, code=CODE, tmax=4e-9):
+def deck(label, folder, drive, periods, cal=0, code=CODE, options=OPTIONS, tmax=TMAX):
     """Write one modulator deck of STARTUP + periods; drive is the input in FS, a number or (time, FS) pairs."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     if isinstance(drive, (int, float)):
@@ -90,76 +96,94 @@ def deck(label, folder, drive, periods, cal=0, code=CODE, tmax=4e-9):
         vdd=vdd, label=label, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
         high=f"{PERIOD / 2 - 1e-9:.6e}", period=f"{PERIOD:.6e}", inp=level(inp), inn=level(inn),
         d0=bits[0] * vdd, d1=bits[1] * vdd, d2=bits[2] * vdd, d3=bits[3] * vdd, cal=cal * vdd,
-        stop=f"{stop:.6e}", tmax=f"{tmax:.3e}", measure_from=f"{stop - TAPS * PERIOD:.6e}")
+        stop=f"{stop:.6e}", tmax=f"{tmax:.3e}", options=options, measure_from=f"{stop - TAPS * PERIOD:.6e}")
     path = folder / f"{label}.sp"
     path.write_text(text)
     return path
 
 
 def simulate(path):
-    """Run one single-thread ngspice deck in its own folder; return its bits and power."""
+    """Run one single-thread ngspice deck in its own folder; return its bit record, power and CPU seconds."""
     folder = path.parent / path.stem
     folder.mkdir(exist_ok=True)
-    start = time.monotonic()
     with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(path.resolve())], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - start
+        process = subprocess.Popen(["ngspice", "-b", str(path.resolve())], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    cpu_seconds = usage.ru_utime + usage.ru_stime
     text = (folder / "ngspice.log").read_text(errors="replace")
-    if done.returncode != 0 or "Timestep too small" in text or "power_mw" not in text:
+    if os.waitstatus_to_exitcode(status) != 0 or "Timestep too small" in text or "power_mw" not in text:
         raise RuntimeError(f"{path.name}: ngspice failed; see {folder / 'ngspice.log'}")
     power = float(text.split("power_mw =")[1].split()[0])
-    return folder / "bits.txt", power, seconds
+    return folder / "bits.txt", power, cpu_seconds
 
 
 def bits_of(record, periods):
-    """The bits after the start-up periods."""
+    """The bits after the start-up periods, and the count of bit edges outside the decision window."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     times, values = measure.read_wrdata(record)
-    first = SAMPLING_INSTANT + BIT_DELAY + STARTUP * PERIOD
-    return measure.bits_at(times, values, first, PERIOD, periods, vdd)
+    first = SAMPLING_INSTANT + STARTUP * PERIOD
+    bits = measure.bits_at(times, values, first + BIT_DELAY, PERIOD, periods, vdd)
+    return bits, measure.edges_outside(times, values, first, PERIOD, DECISION_WINDOW, vdd)
+
+
+def run_inputs(folder, inputs, periods, options=OPTIONS, tmax=TMAX):
+    """One ngspice run per named (drive, cal) input, all in parallel; return bits, edges, power and CPU seconds."""
+    paths = {name: deck(name, folder, drive, periods, cal=cal, options=options, tmax=tmax)
+             for name, (drive, cal) in inputs.items()}
+    print(f"running {len(paths)} modulator decks of {STARTUP} + {periods} periods in parallel ({options}, "
+          f"TMAX {tmax * 1e9:g} ns)", flush=True)
+    with ThreadPoolExecutor(len(paths)) as pool:
+        outcomes = dict(zip(paths, pool.map(simulate, paths.values())))
+
+    results = {}
+    for name, (record, power, cpu_seconds) in outcomes.items():
+        bits, edges = bits_of(record, periods)
+        results[name] = {"bits": bits, "edges": edges, "power_mw": power, "cpu_s": cpu_seconds}
+        print(f"{name}: {edges} bit edges outside the decision window, power {power:.4f} mW, "
+              f"{cpu_seconds:.0f} CPU s ({cpu_seconds / (STARTUP + periods):.2f} s per period)", flush=True)
+    return results
+
+
+def print_cost(results, periods):
+    """Print the CPU seconds of the runs and the worst seconds per period."""
+    cpu = [result["cpu_s"] for result in results.values()]
+    print(f"cpu_seconds = {sum(cpu):.1f}")
+    print(f"seconds_per_period = {max(cpu) / (STARTUP + periods):.3f}")
 
 
 def run_density(folder):
-    """Zero and +-0.5 FS DC inputs, and calibration mode under a full-scale input, one ngspice run each, in parallel."""
+    """Zero and +-0.5 FS DC inputs, and calibration mode under a full-scale input."""
     periods = SETTLE + TAPS
     inputs = {"zero": (0.0, 0), "plus": (0.5, 0), "minus": (-0.5, 0), "calibration": (1.0, 1)}
-    paths = {name: deck(name, folder, drive, periods, cal=cal) for name, (drive, cal) in inputs.items()}
-    print(f"running {len(paths)} modulator decks of {periods} periods in parallel", flush=True)
-    with ThreadPoolExecutor(len(paths)) as pool:
-        results = dict(zip(paths, pool.map(simulate, paths.values())))
+    results = run_inputs(folder, inputs, periods)
 
-    densities = {}
-    for name, (record, power, seconds) in results.items():
-        densities[name] = measure.density(bits_of(record, periods), SETTLE, TAPS)
-        print(f"{name}: density {densities[name]:+.5f} FS, power {power:.4f} mW, {seconds:.0f} s", flush=True)
-
-    zero_fs = densities["zero"]
-    symmetry_fs = densities["plus"] + densities["minus"]
-    gain_error_pct = ((densities["plus"] - densities["minus"]) / 1.0 - 1) * 100
-    seconds_per_period = max(seconds for _, _, seconds in results.values()) / periods
-    print(f"zero_fs = {zero_fs:.6f}")
+    # densities of the four runs
+    densities = {name: measure.density(result["bits"], SETTLE, TAPS) for name, result in results.items()}
+    for name, value in densities.items():
+        print(f"{name}: density {value:+.5f} FS")
+    print(f"zero_fs = {densities['zero']:.6f}")
     print(f"plus_fs = {densities['plus']:.6f}")
     print(f"minus_fs = {densities['minus']:.6f}")
-    print(f"symmetry_fs = {symmetry_fs:.6f}")
-    print(f"gain_error_pct = {gain_error_pct:.4f}")
+    print(f"symmetry_fs = {densities['plus'] + densities['minus']:.6f}")
+    print(f"gain_error_pct = {(densities['plus'] - densities['minus'] - 1) * 100:.4f}")
     print(f"cal_fs = {densities['calibration']:.6f}")
-    print(f"power_mw = {results['zero'][1]:.5f}")
-    print(f"seconds_per_period = {seconds_per_period:.3f}")
+    print(f"power_mw = {results['zero']['power_mw']:.5f}")
+    print(f"edges_outside = {sum(result['edges'] for result in results.values())}")
+    print_cost(results, periods)
 
 
 def run_overload(folder):
-    """1.25 FS through the start-up and 64 more periods, then zero input; density after settling."""
+    """Zero input through the start-up, 1.25 FS for 64 periods, then zero input; density after settling."""
     overload = 64
     periods = overload + SETTLE + TAPS
-    edge = (STARTUP + overload) * PERIOD
-    drive = [(0, 1.25), (edge, 1.25), (edge + 1e-9, 0.0)]
-    path = deck("overload", folder, drive, periods)
-    print(f"running the overload deck of {periods} periods", flush=True)
-    record, power, seconds = simulate(path)
-    bits = bits_of(record, periods)[overload:]
-    recovered_fs = measure.density(bits, SETTLE, TAPS)
+    begin = STARTUP * PERIOD
+    end = (STARTUP + overload) * PERIOD
+    drive = [(0, 0.0), (begin, 0.0), (begin + 1e-9, 1.25), (end, 1.25), (end + 1e-9, 0.0)]
+    results = run_inputs(folder, {"overload": (drive, 0)}, periods)
+    recovered_fs = measure.density(results["overload"]["bits"][overload:], SETTLE, TAPS)
     print(f"recovered_fs = {recovered_fs:.6f}")
-    print(f"seconds_per_period = {seconds / periods:.3f}")
+    print(f"edges_outside = {results['overload']['edges']}")
+    print_cost(results, periods)
 
 
 def main():

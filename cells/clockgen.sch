@@ -183,12 +183,12 @@ C {lab_pin.sym} 1280 740 0 0 {name=l110 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 1320 770 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 740 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {L=6u: the comparator waits about 3 ns for the charge sharing} 1360 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 740 0 0 {name=M37 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 770 0 1 {name=l113 sig_type=std_logic lab=phic}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 740 0 0 {name=M37 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 770 0 1 {name=l113 sig_type=std_logic lab=phic_n}
 C {lab_pin.sym} 1680 740 0 0 {name=l114 sig_type=std_logic lab=phic_b}
 C {lab_pin.sym} 1720 710 0 1 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 740 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {drives the comparator tail and resets} 1760 780 0 0 0.15 0.15 {}
+T {series PMOS of the comparator-clock NOR, doubled width} 1760 780 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 740 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 710 0 1 {name=l117 sig_type=std_logic lab=phic}
 C {lab_pin.sym} 2080 740 0 0 {name=l118 sig_type=std_logic lab=phic_b}
@@ -259,3 +259,15 @@ C {sg13g2_pr/cap_cpara.sym} 2100 1060 0 0 {name=C4 model=cparasitic C=10f spicep
 C {lab_pin.sym} 2100 1030 0 0 {name=l159 sig_type=std_logic lab=phic}
 C {lab_pin.sym} 2100 1090 0 0 {name=l160 sig_type=std_logic lab=vss}
 T {wire load estimate} 2140 1100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1260 0 0 {name=M39 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1290 0 1 {name=l161 sig_type=std_logic lab=phic}
+C {lab_pin.sym} 80 1260 0 0 {name=l162 sig_type=std_logic lab=clk_i}
+C {lab_pin.sym} 120 1230 0 1 {name=l163 sig_type=std_logic lab=phic_n}
+C {lab_pin.sym} 120 1260 0 1 {name=l164 sig_type=std_logic lab=vdd}
+T {series PMOS of the comparator-clock NOR, doubled width} 160 1300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1260 0 0 {name=M40 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1230 0 1 {name=l165 sig_type=std_logic lab=phic}
+C {lab_pin.sym} 480 1260 0 0 {name=l166 sig_type=std_logic lab=clk_i}
+C {lab_pin.sym} 520 1290 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 1260 0 1 {name=l168 sig_type=std_logic lab=vss}
+T {ends the decision on the clock edge, before phase 2 falls and well before phi1e rises} 560 1300 0 0 0.15 0.15 {}

@@ -22,16 +22,14 @@ Comparator clock ahead of the charge sharing
    the comparator clock now waits about 3 ns behind phase 2 through a long-channel inverter (``clock``
    bench, phic_lag_ns at every corner).
 
-Charge lost at each DAC transition (open)
-   At typical the +0.5 and -0.5 FS densities come out at 0.507 and -0.521 against 0.495 expected from
-   Idac R (``density`` bench decks rerun with the integrator outputs saved). Read period by period, the
-   first integrator's step is right within a few percent while the bit holds, but each period in which
-   the bit changes loses the charge of 22 to 57 ns of full DAC current, and the loss differs between the
-   two edges. Into a virtual ground held by a source, the DAC switches cleanly in 10 ns with no tail
-   (``delay`` bench with the DAC current saved), so the loss comes from the DAC working into the real
-   virtual ground of the first integrator. The cause is not found yet. It turns the transition density into
-   a gain error and an even-order error at +-0.5 FS, so the density rows that it moves stay on the pending
-   list.
+Charge at each DAC transition (a reading error)
+   The first cut reported that every period in which the bit changed lost the charge of 22 to 57 ns of
+   DAC current. That reading was wrong. v1 was read at the sampling instant, which books the loop delay
+   (twice 10.8 ns of the old bit) and OTA1's virtual-ground step of about 4.7 mV into the period of the
+   transition. Integrated at the virtual grounds, the DAC delivers Idac T every period within 0.02 fC,
+   and its two edges differ by 0.3 fC. Charge per period is now read at the DAC edge or by integrating
+   the DAC current. The density errors that the reading was meant to explain came from the transient
+   options (see the next entry).
 
 Time step collapse and run time
    The first whole-loop runs stopped with "timestep too small" after about 20 periods and took over

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-# Bench run times from a sign-off run folder
+# Bench wall and CPU times from sign-off run folders and the CPU record of their ngspice runs
 
+import csv
 import sys
 from pathlib import Path
 
@@ -14,18 +15,42 @@ def run_seconds(folder):
     return max(path.stat().st_mtime for path in ends) - min(path.stat().st_mtime for path in starts)
 
 
+def read_record(path):
+    """CPU seconds of each ngspice run, by its working folder."""
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise ValueError(f"{path}: no ngspice runs recorded")
+    return [(Path(row["folder"]), float(row["cpu_seconds"])) for row in rows]
+
+
 def main():
-    top = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/sadrctrim") / "spec"
-    if not top.is_dir():
-        sys.exit(f"{top}: no sign-off run to time")
+    if len(sys.argv) < 3:
+        sys.exit("usage: bench_times.py CPU_RECORD SIGNOFF_FOLDER ...")
+    record = read_record(sys.argv[1])
+    total = 0.0
 
     # sum the runs of each bench
-    for bench in sorted(path for path in top.iterdir() if path.is_dir()):
-        runs = [path for path in bench.rglob("*") if path.is_dir() and any((path / name).exists() for name in ("run.sp", "header.spice"))]
-        if not runs:
-            continue
-        seconds = [run_seconds(run) for run in runs]
-        print(f"{bench.name:14s} {len(runs):3d} runs  longest {max(seconds):7.1f} s  sum {sum(seconds):8.1f} s")
+    for top in map(Path, sys.argv[2:]):
+        spec = top / "spec"
+        if not spec.is_dir():
+            sys.exit(f"{spec}: no sign-off run to time")
+        print(f"{top.name}: bench, runs, longest and summed wall time, CPU of its ngspice runs")
+        config_cpu = 0.0
+        for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+            runs = [path for path in bench.rglob("*")
+                    if path.is_dir() and any((path / name).exists() for name in ("run.sp", "header.spice"))]
+            if not runs:
+                continue
+            seconds = [run_seconds(run) for run in runs]
+            root = bench.resolve()
+            cpu = sum(value for folder, value in record if folder == root or root in folder.parents)
+            config_cpu += cpu
+            print(f"  {bench.name:16s} {len(runs):3d} runs  longest {max(seconds):7.1f} s  "
+                  f"sum {sum(seconds):8.1f} s  CPU {cpu:8.1f} s")
+        print(f"  CPU of {top.name}: {config_cpu:.0f} s ({config_cpu / 3600:.2f} h)")
+        total += config_cpu
+    print(f"CPU sum of every bench: {total:.0f} s ({total / 3600:.2f} h), ngspice runs sampled every 0.5 s")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from sadrctrim import bits_at, decimate, density, read_wrdata, sinc3, sndr_db, variance  # noqa: E402
+from sadrctrim import bits_at, decimate, density, edges_outside, read_wrdata, sinc3, sndr_db, variance  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 FS = 2.56e6
@@ -195,3 +195,63 @@ def test_decimated_variance_of_white_bits():
     record = decimate(bits, [1.0], 16, 1)
     assert near(variance(record, 4).mean(), np.sum(weights**2), 0.02 * np.sum(weights**2))
     assert np.allclose(decimate(np.ones((4096, 1)), [0.25, 0.25, 0.25, 0.25], 16, 4)[2:], 1.0)
+
+
+# bit edges outside the decision window
+
+PERIOD = 390.625e-9
+
+
+def bit_wave(edge_times, vdd=1.2, stop=10 * PERIOD, rise=0.2e-9):
+    """A bit that toggles at each edge time with a linear ramp, starting low."""
+    times, values, level = [0.0], [0.0], 0.0
+    for edge in edge_times:
+        times += [edge - rise / 2, edge + rise / 2]
+        values += [level, vdd - level]
+        level = vdd - level
+    times.append(stop)
+    values.append(level)
+    return np.array(times), np.array(values)
+
+
+def test_edges_inside_window_count_zero():
+    first = 196e-9
+    edges = [first + k * PERIOD + 12e-9 for k in (1, 2, 4, 7)]
+    times, values = bit_wave(edges)
+    assert edges_outside(times, values, first, PERIOD, 30e-9, 1.2) == 0
+
+
+def test_edges_outside_window_counted():
+    first = 196e-9
+    edges = [first + PERIOD + 12e-9, first + 2 * PERIOD + 35e-9, first + 3 * PERIOD + 5e-9, first + 4 * PERIOD - 3e-9]
+    times, values = bit_wave(edges)
+
+    # one late edge and one early edge, both outside
+    assert edges_outside(times, values, first, PERIOD, 30e-9, 1.2) == 2
+
+
+def test_edges_before_first_instant_ignored():
+    first = 3 * 196e-9
+    edges = [100e-9, first + PERIOD + 200e-9]
+    times, values = bit_wave(edges)
+    assert edges_outside(times, values, first, PERIOD, 30e-9, 1.2) == 1
+
+
+def test_edges_both_directions_counted():
+    first = 196e-9
+    late = [first + k * PERIOD + 100e-9 for k in (1, 2, 3)]
+    times, values = bit_wave(late)
+
+    # rising, falling, rising
+    assert edges_outside(times, values, first, PERIOD, 30e-9, 1.2) == 3
+    assert edges_outside(times, 1.2 - values, first, PERIOD, 30e-9, 1.2) == 3
+
+
+def test_edges_need_a_record():
+    with raises("at least two"):
+        edges_outside(np.array([0.0]), np.array([0.0]), 0.0, PERIOD, 30e-9, 1.2)
+    times, values = bit_wave([])
+    with raises("before the first sampling instant"):
+        edges_outside(times, values, 20 * PERIOD, PERIOD, 30e-9, 1.2)
+    with raises("window"):
+        edges_outside(times, values, 0.0, PERIOD, PERIOD, 1.2)

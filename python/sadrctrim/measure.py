@@ -69,6 +69,33 @@ def bits_at(times, values, t_first, period, count, vdd):
     return np.where(levels > vdd / 2, 1, -1).astype(np.int8)
 
 
+def edges_outside(times, values, t_first, period, window, vdd):
+    """Count crossings of vdd/2 at or after t_first that fall more than window after a period boundary.
+
+    t_first is a sampling instant and the boundaries repeat every period from it, so an edge of a clean
+    bit lies within window of the sampling instant that decided it.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
+        raise ValueError("need one value per time point, at least two")
+    if not 0 < window < period:
+        raise ValueError(f"window {window:.4g} s must lie inside the period {period:.4g} s")
+    if times[-1] <= t_first:
+        raise ValueError(f"record ends at {times[-1]:.4g} s, before the first sampling instant {t_first:.4g} s")
+
+    # interpolate each crossing
+    above = values > vdd / 2
+    index = np.flatnonzero(above[1:] != above[:-1])
+    fraction = (vdd / 2 - values[index]) / (values[index + 1] - values[index])
+    crossings = times[index] + fraction * (times[index + 1] - times[index])
+
+    # phase of each edge after its sampling instant
+    crossings = crossings[crossings >= t_first]
+    phase = np.mod(crossings - t_first, period)
+    return int(np.count_nonzero(phase > window))
+
+
 def density(bits, settle=64, taps=128):
     """Signed bit mean under a sinc2 window after settle periods, in full-scale units."""
     bits = np.asarray(bits)
