@@ -32,8 +32,10 @@ vdd vdd 0 {vdd}
 
 .control
 * settle the fallback operating point
-* At slow_cold Newton and stepping often fail here, and ngspice then finds the operating point by a
-* transient. It runs 500 us, as the DC path (5 MOhm with up to 12.5 pF) needs about 300 us to settle.
+* At slow_cold Newton and stepping fail from the zero start in both modes, and ngspice then finds the
+* operating point by a transient. It runs 500 us, as the DC path (5 MOhm with up to 12.5 pF) needs about
+* 300 us to settle. Its end point is a true DC solution with no floating node: Newton converges from it
+* with no stepping, and a 3 ms transient from a 200 us supply ramp ends within 20 nV of it at every node.
 optran 1 1 1 100n 500u 0
 
 set failed = 0

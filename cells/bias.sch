@@ -19,13 +19,13 @@ C {lab_pin.sym} -280 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {mirror top, moderate inversion at 1 uA} -240 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=M2 w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 30 0 1 {name=l5 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 240 30 0 1 {name=l5 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 200 0 0 0 {name=l6 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 240 -30 0 1 {name=l7 sig_type=std_logic lab=xp2}
 C {lab_pin.sym} 240 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {cascode, wide so the top keeps 0.1 V} 280 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 740 0 0 0 {name=R1 w=0.5e-6 l=150e-6 body=vss model=rppd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 740 30 0 1 {name=l10 sig_type=std_logic lab=pc}
 T {78 kOhm: cascode gate 78 mV below pg} 800 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=M3 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -42,10 +42,10 @@ C {lab_pin.sym} -280 170 0 1 {name=l18 sig_type=std_logic lab=vdd}
 T {matched to M2} -240 210 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 220 170 0 0 {name=R2 w=0.5e-6 l=150e-6 body=vss model=rppd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 140 0 1 {name=l19 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 220 200 0 1 {name=l20 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 220 200 0 1 {name=l20 sig_type=std_logic lab=nd}
 T {lifts the NMOS cascode gate} 280 210 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 170 0 0 {name=M5 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 140 0 1 {name=l21 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 760 140 0 1 {name=l21 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 720 170 0 0 {name=l22 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 760 200 0 1 {name=l23 sig_type=std_logic lab=xn1}
 C {lab_pin.sym} 760 170 0 1 {name=l24 sig_type=std_logic lab=vss}
@@ -172,3 +172,12 @@ C {sg13g2_pr/cap_cpara.sym} 1260 1920 0 0 {name=C7 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 1260 1890 0 1 {name=l95 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1260 1950 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {NMOS cascode gate line} 1320 1960 0 0 0.18 0.18 {}
+T {Loop-gain probes, 0 V: a wire in use, the series injection point of the loop-gain bench} -400 2190 0 0 0.3 0.3 {}
+C {vsource.sym} -300 2280 0 0 {name=Vpg value=0 savecurrent=false}
+C {lab_pin.sym} -300 2250 0 1 {name=l97 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -300 2310 0 1 {name=l98 sig_type=std_logic lab=pg}
+T {PMOS diode and core loops} -240 2320 0 0 0.18 0.18 {}
+C {vsource.sym} 220 2280 0 0 {name=Vng value=0 savecurrent=false}
+C {lab_pin.sym} 220 2250 0 1 {name=l99 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 220 2310 0 1 {name=l100 sig_type=std_logic lab=ng}
+T {NMOS diode and core loops} 280 2320 0 0 0.18 0.18 {}

@@ -22,13 +22,13 @@ C {lab_pin.sym} -280 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {long for low output conductance near 0.15 V} -240 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=M2 w=32u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 30 0 1 {name=l5 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 240 30 0 1 {name=l5 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 200 0 0 0 {name=l6 sig_type=std_logic lab=iref_src}
 C {lab_pin.sym} 240 -30 0 1 {name=l7 sig_type=std_logic lab=xpd}
 C {lab_pin.sym} 240 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {wide cascode: low Vsg leaves M1 its headroom} 280 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 740 0 0 0 {name=R1 w=0.5e-6 l=62.5e-6 body=vss model=rppd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 740 30 0 1 {name=l10 sig_type=std_logic lab=iref_src}
 T {32 kOhm: cascode gate 0.13 V below pa; narrow for little substrate capacitance} 800 40 0 0 0.18 0.18 {}
 T {PMOS source, steered} -400 220 0 0 0.3 0.3 {}
@@ -59,13 +59,13 @@ T {on for bit = 1} 1320 350 0 0 0.18 0.18 {}
 T {NMOS reference diode, Idac from iref_snk, regulated} -400 530 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 620 0 0 {name=M7 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 590 0 1 {name=l27 sig_type=std_logic lab=iref_snk}
-C {lab_pin.sym} -320 620 0 0 {name=l28 sig_type=std_logic lab=gd}
+C {lab_pin.sym} -320 620 0 0 {name=l28 sig_type=std_logic lab=gdg}
 C {lab_pin.sym} -280 650 0 1 {name=l29 sig_type=std_logic lab=xnd}
 C {lab_pin.sym} -280 620 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {regulated cascode} -240 660 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 620 0 0 {name=M8 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 590 0 1 {name=l31 sig_type=std_logic lab=xnd}
-C {lab_pin.sym} 200 620 0 0 {name=l32 sig_type=std_logic lab=iref_snk}
+C {lab_pin.sym} 200 620 0 0 {name=l32 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 240 650 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 620 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {mirror input, keeps iref_snk below 0.45 V} 280 660 0 0 0.18 0.18 {}
@@ -84,13 +84,13 @@ T {Idac/16 load} 1320 660 0 0 0.18 0.18 {}
 T {NMOS sink, regulated, steered} -400 840 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 930 0 0 {name=M11 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 900 0 1 {name=l43 sig_type=std_logic lab=sn}
-C {lab_pin.sym} -320 930 0 0 {name=l44 sig_type=std_logic lab=gs}
+C {lab_pin.sym} -320 930 0 0 {name=l44 sig_type=std_logic lab=gsg}
 C {lab_pin.sym} -280 960 0 1 {name=l45 sig_type=std_logic lab=xns}
 C {lab_pin.sym} -280 930 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {regulated: at slow_cold the switch is saturated and sn follows bit} -240 970 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 930 0 0 {name=M12 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 900 0 1 {name=l47 sig_type=std_logic lab=xns}
-C {lab_pin.sym} 200 930 0 0 {name=l48 sig_type=std_logic lab=iref_snk}
+C {lab_pin.sym} 200 930 0 0 {name=l48 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 240 960 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 930 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {matched to M8} 280 970 0 0 0.18 0.18 {}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 1280 1410 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {shares the regulated gate of M11} 1320 1450 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 1580 0 0 {name=M21 w=0.3u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 1550 0 1 {name=l83 sig_type=std_logic lab=xcn}
-C {lab_pin.sym} -320 1580 0 0 {name=l84 sig_type=std_logic lab=iref_snk}
+C {lab_pin.sym} -320 1580 0 0 {name=l84 sig_type=std_logic lab=ng}
 C {lab_pin.sym} -280 1610 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 1580 0 1 {name=l86 sig_type=std_logic lab=vss}
 T {1/32 of M12 by simulation} -240 1620 0 0 0.18 0.18 {}
@@ -184,3 +184,20 @@ C {sg13g2_pr/cap_cpara.sym} 1260 1890 0 0 {name=C4 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 1260 1860 0 1 {name=l105 sig_type=std_logic lab=iref_src}
 C {lab_pin.sym} 1260 1920 0 1 {name=l106 sig_type=std_logic lab=vss}
 T {port} 1320 1930 0 0 0.18 0.18 {}
+T {Loop-gain probes, 0 V: a wire in use, the series injection point of the loop-gain bench} -400 2130 0 0 0.3 0.3 {}
+C {vsource.sym} -300 2220 0 0 {name=Vpa value=0 savecurrent=false}
+C {lab_pin.sym} -300 2190 0 1 {name=l107 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -300 2250 0 1 {name=l108 sig_type=std_logic lab=pa}
+T {PMOS diode loop} -240 2260 0 0 0.18 0.18 {}
+C {vsource.sym} 220 2220 0 0 {name=Vsnk value=0 savecurrent=false}
+C {lab_pin.sym} 220 2190 0 1 {name=l109 sig_type=std_logic lab=iref_snk}
+C {lab_pin.sym} 220 2250 0 1 {name=l110 sig_type=std_logic lab=ng}
+T {NMOS diode loop} 280 2260 0 0 0.18 0.18 {}
+C {vsource.sym} 740 2220 0 0 {name=Vgd value=0 savecurrent=false}
+C {lab_pin.sym} 740 2190 0 1 {name=l111 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 740 2250 0 1 {name=l112 sig_type=std_logic lab=gdg}
+T {regulation loop of M7} 800 2260 0 0 0.18 0.18 {}
+C {vsource.sym} 1260 2220 0 0 {name=Vgs value=0 savecurrent=false}
+C {lab_pin.sym} 1260 2190 0 1 {name=l113 sig_type=std_logic lab=gs}
+C {lab_pin.sym} 1260 2250 0 1 {name=l114 sig_type=std_logic lab=gsg}
+T {regulation loop of M11} 1320 2260 0 0 0.18 0.18 {}

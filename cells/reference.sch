@@ -72,7 +72,7 @@ C {lab_pin.sym} 240 820 0 1 {name=l37 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 240 790 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {input, matched to M8} 280 830 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 790 0 0 {name=M10 w=8u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 760 0 1 {name=l39 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 760 760 0 1 {name=l39 sig_type=std_logic lab=ea}
 C {lab_pin.sym} 720 790 0 0 {name=l40 sig_type=std_logic lab=va}
 C {lab_pin.sym} 760 820 0 1 {name=l41 sig_type=std_logic lab=ya}
 C {lab_pin.sym} 760 790 0 1 {name=l42 sig_type=std_logic lab=vss}
@@ -90,17 +90,17 @@ C {lab_pin.sym} -280 930 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 960 0 1 {name=l50 sig_type=std_logic lab=vdd}
 T {load at the density of M17, so dl = pg} -240 1000 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 960 0 0 {name=M13 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 990 0 1 {name=l51 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 240 990 0 1 {name=l51 sig_type=std_logic lab=ea}
 C {lab_pin.sym} 200 960 0 0 {name=l52 sig_type=std_logic lab=dl}
 C {lab_pin.sym} 240 930 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 960 0 1 {name=l54 sig_type=std_logic lab=vdd}
 T {output tracks vdd like the core gates} 280 1000 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 740 960 0 0 {name=C1 w=20e-6 l=20e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 740 960 0 0 {name=C1 w=40e-6 l=40e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 740 930 0 1 {name=l55 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 990 0 1 {name=l56 sig_type=std_logic lab=pg}
-T {compensation to vdd, not to ground} 800 1000 0 0 0.18 0.18 {}
+C {lab_pin.sym} 740 990 0 1 {name=l56 sig_type=std_logic lab=ea}
+T {compensation to vdd, not to ground; 2.4 pF for 56 degrees of loop margin at slow_cold} 800 1000 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 960 0 0 {name=M14 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 930 0 1 {name=l57 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1280 930 0 1 {name=l57 sig_type=std_logic lab=ea}
 C {lab_pin.sym} 1240 960 0 0 {name=l58 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1280 990 0 1 {name=l59 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1280 960 0 1 {name=l60 sig_type=std_logic lab=vss}
@@ -254,13 +254,13 @@ C {lab_pin.sym} 240 2600 0 1 {name=l149 sig_type=std_logic lab=y4}
 T {as M23} 280 2640 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 2600 0 0 {name=M27 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 2570 0 1 {name=l150 sig_type=std_logic lab=na}
-C {lab_pin.sym} 720 2600 0 0 {name=l151 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 720 2600 0 0 {name=l151 sig_type=std_logic lab=gdg}
 C {lab_pin.sym} 760 2630 0 1 {name=l152 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 760 2600 0 1 {name=l153 sig_type=std_logic lab=vss}
 T {regulated cascode of the diode side} 800 2640 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2600 0 0 {name=M28 w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2570 0 1 {name=l154 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1240 2600 0 0 {name=l155 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1240 2600 0 0 {name=l155 sig_type=std_logic lab=nag}
 C {lab_pin.sym} 1280 2630 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 2600 0 1 {name=l157 sig_type=std_logic lab=vss}
 T {mirror input, na stays below y4} 1320 2640 0 0 0.18 0.18 {}
@@ -278,13 +278,13 @@ C {lab_pin.sym} 240 2770 0 1 {name=l165 sig_type=std_logic lab=vdd}
 T {0.25 uA load from the core} 280 2810 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 2770 0 0 {name=M31 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 2740 0 1 {name=l166 sig_type=std_logic lab=iref_src}
-C {lab_pin.sym} 720 2770 0 0 {name=l167 sig_type=std_logic lab=gs}
+C {lab_pin.sym} 720 2770 0 0 {name=l167 sig_type=std_logic lab=gsg}
 C {lab_pin.sym} 760 2800 0 1 {name=l168 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 760 2770 0 1 {name=l169 sig_type=std_logic lab=vss}
 T {regulated cascode, small: the port swings with vdd} 800 2810 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2770 0 0 {name=M32 w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2740 0 1 {name=l170 sig_type=std_logic lab=xs}
-C {lab_pin.sym} 1240 2770 0 0 {name=l171 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1240 2770 0 0 {name=l171 sig_type=std_logic lab=nag}
 C {lab_pin.sym} 1280 2800 0 1 {name=l172 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 2770 0 1 {name=l173 sig_type=std_logic lab=vss}
 T {matched to M28} 1320 2810 0 0 0.18 0.18 {}
@@ -300,6 +300,14 @@ C {lab_pin.sym} 200 2940 0 0 {name=l179 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 240 2910 0 1 {name=l180 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 2940 0 1 {name=l181 sig_type=std_logic lab=vdd}
 T {matched to M30} 280 2980 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 740 2940 0 0 {name=C9 w=5e-6 l=5e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 740 2910 0 1 {name=l202 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 740 2970 0 1 {name=l203 sig_type=std_logic lab=vss}
+T {40 fF: regulation loop crosses at 11 to 14 MHz with 78 degrees or more} 800 2980 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 2940 0 0 {name=C10 w=5e-6 l=5e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1260 2910 0 1 {name=l204 sig_type=std_logic lab=gs}
+C {lab_pin.sym} 1260 2970 0 1 {name=l205 sig_type=std_logic lab=vss}
+T {as C9} 1320 2980 0 0 0.18 0.18 {}
 T {Wire load estimates} -400 3160 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} -300 3250 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -300 3220 0 1 {name=l182 sig_type=std_logic lab=pg}
@@ -318,10 +326,27 @@ C {lab_pin.sym} 1260 3220 0 1 {name=l188 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1260 3280 0 1 {name=l189 sig_type=std_logic lab=vss}
 T {amplifier input side} 1320 3290 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} -300 3420 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -300 3390 0 1 {name=l190 sig_type=std_logic lab=na}
+C {lab_pin.sym} -300 3390 0 1 {name=l190 sig_type=std_logic lab=nag}
 C {lab_pin.sym} -300 3450 0 1 {name=l191 sig_type=std_logic lab=vss}
 T {mirror gate} -240 3460 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 220 3420 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 220 3390 0 1 {name=l192 sig_type=std_logic lab=iref_src}
 C {lab_pin.sym} 220 3450 0 1 {name=l193 sig_type=std_logic lab=vss}
 T {port} 280 3460 0 0 0.18 0.18 {}
+T {Loop-gain probes, 0 V: a wire in use, the series injection point of the loop-gain bench} -400 3690 0 0 0.3 0.3 {}
+C {vsource.sym} -300 3780 0 0 {name=Vpg value=0 savecurrent=false}
+C {lab_pin.sym} -300 3750 0 1 {name=l194 sig_type=std_logic lab=ea}
+C {lab_pin.sym} -300 3810 0 1 {name=l195 sig_type=std_logic lab=pg}
+T {error amplifier loop} -240 3820 0 0 0.18 0.18 {}
+C {vsource.sym} 220 3780 0 0 {name=Vna value=0 savecurrent=false}
+C {lab_pin.sym} 220 3750 0 1 {name=l196 sig_type=std_logic lab=na}
+C {lab_pin.sym} 220 3810 0 1 {name=l197 sig_type=std_logic lab=nag}
+T {NMOS diode loop} 280 3820 0 0 0.18 0.18 {}
+C {vsource.sym} 740 3780 0 0 {name=Vgd value=0 savecurrent=false}
+C {lab_pin.sym} 740 3750 0 1 {name=l198 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 740 3810 0 1 {name=l199 sig_type=std_logic lab=gdg}
+T {regulation loop of M27} 800 3820 0 0 0.18 0.18 {}
+C {vsource.sym} 1260 3780 0 0 {name=Vgs value=0 savecurrent=false}
+C {lab_pin.sym} 1260 3750 0 1 {name=l200 sig_type=std_logic lab=gs}
+C {lab_pin.sym} 1260 3810 0 1 {name=l201 sig_type=std_logic lab=gsg}
+T {regulation loop of M31} 1320 3820 0 0 0.18 0.18 {}
