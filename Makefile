@@ -5,10 +5,11 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/sadrctrim.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists run test unit signoff loop clean
+.PHONY: all setup netlists run test unit signoff loop accuracy crossings clean
 
-all: netlists
+all: netlists layout
 
 # tools the project needs beyond the machine image
 setup:
@@ -31,13 +32,58 @@ run: setup netlists
 unit: setup
 	python3 -m pytest -v tests
 
-signoff: netlists
-	signoff run $(CONFIG)
+# every configuration at once, each with its own log
+signoff: netlists layout
+	@status=0; pids=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/signoff-$$name.log; done; \
+	exit $$status
 
 test: unit signoff
 
 loop:
 	python3 loop/loop.py
 
+# transient accuracy study of the modulator (design notes), outside CI
+accuracy: netlists
+	mkdir -p build/study
+	for corner in typical slow_cold fast_hot; do \
+		signoff sim study/accuracy.toml accuracy --corner $$corner --out build/study/$$corner > build/study-$$corner.log 2>&1 & \
+	done; wait
+	cat build/study-typical.log build/study-slow_cold.log build/study-fast_hot.log
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: netlists
+	python3 crossings/run.py
+
 clean:
 	rm -rf build
+
+# First integrator layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout
+
+layout: build/layout/integrator1.gds build/layout/integrator1.spice
+
+build/layout/integrator1.gds: layout/integrator1.tcl layout/extblock.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl < /dev/null > build/layout/integrator1.log 2>&1 || { tail -20 build/layout/integrator1.log; exit 1; }
+	grep "^integrator1:" build/layout/integrator1.log
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# compare against the schematic without its wire loads, which the extraction replaces
+build/layout/integrator1.spice: spice/integrator1.spice build/netlist/ota1.spice build/netlist/caparray.spice build/netlist/tgate.spice
+	mkdir -p build/layout
+	{ echo "* First integrator for LVS"; \
+	  for file in $^; do sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' \
+	    -e '/cparasitic/d' -e '/^\.end$$/d' -e '/^\*\*/d' -e '/^\*\.[a-z]*pin/d' $$file; done; \
+	  echo ".end"; } > $@
+
+# picture of the layout for the documentation
+doc/integrator1_layout.png: build/layout/integrator1.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $@

@@ -59,8 +59,14 @@ def test_read_wrdata_rejects_garbled_line():
 
 
 def test_read_wrdata_rejects_backward_time():
-    with raises("does not increase"):
+    with raises("goes back"):
         read_wrdata(CASES / "wrdata_backwards.txt")
+
+
+def test_read_wrdata_keeps_last_of_repeated_time():
+    times, values = read_wrdata(CASES / "wrdata_repeated.txt")
+    assert times.shape == (3,)
+    assert near(values[1], 0.9, 1e-12)
 
 
 def test_read_wrdata_rejects_missing_file():

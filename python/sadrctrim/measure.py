@@ -39,11 +39,15 @@ def read_wrdata(path):
     if np.isnan(table).any():
         raise ValueError(f"{path}: NaN in data")
     times = table[:, 0]
-    if np.any(np.diff(times) <= 0):
-        row = int(np.argmax(np.diff(times) <= 0)) + 1
-        raise ValueError(f"{path}: time does not increase at data row {row + 1}")
+    if np.any(np.diff(times) < 0):
+        row = int(np.argmax(np.diff(times) < 0)) + 1
+        raise ValueError(f"{path}: time goes back at data row {row + 1}")
     if np.any(table[:, 0::2] != times[:, None]):
         raise ValueError(f"{path}: vectors have different time scales")
+
+    # keep the last of points that share a printed time, as ngspice writes at a breakpoint
+    last = np.append(np.diff(times) > 0, True)
+    table, times = table[last], times[last]
     values = table[:, 1::2]
     return times, values[:, 0] if values.shape[1] == 1 else values
 
