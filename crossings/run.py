@@ -20,7 +20,16 @@ BENCHES = {
     "delay": "sampling-to-DAC path",
     "resonator": "resonator network",
     "calsw": "calibration switches",
+    "loopgain": "reference, DAC and bias loops",
+    "offset": "first integrator offset",
+    "limit": "v1 limit",
 }
+
+# Mismatch samples cost about 30 s each, so the crossings run four of the sixteen.
+OPTIONS = {"offset": ["--samples", "4"]}
+
+# Start the longest benches first so that they do not finish last
+FIRST = ["comparator", "offset"]
 
 
 def run(job):
@@ -29,12 +38,17 @@ def run(job):
     out = ROOT / "build" / "crossings" / f"{bench}-{corner}"
     log = out.with_suffix(".log")
     with open(log, "w") as handle:
-        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)],
+        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out)]
+                              + OPTIONS.get(bench, []),
                               cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     lines = log.read_text(errors="replace").splitlines()
     rows = [line for line in lines if line.startswith("row ")]
-    figures = [line for line in lines if line.startswith(f"{bench} {corner}:")]
-    if done.returncode != 0 or not figures:
+    figures = [line for line in lines if line.startswith(f"{bench} {corner}") and ": " in line]
+
+    # A missed row also ends signoff sim with exit 1, so only an unexplained exit counts as a failed run
+    broken = any("failed" in line for line in figures)
+    unexplained = done.returncode != 0 and not any("missed" in line for line in rows)
+    if not figures or broken or unexplained:
         rows.append(f"bench failed (exit {done.returncode}), see {log.relative_to(ROOT)}")
     print(f"{bench} at {corner}: {len(rows)} rows", flush=True)
     return bench, corner, rows, figures
@@ -42,7 +56,8 @@ def run(job):
 
 def main():
     (ROOT / "build" / "crossings").mkdir(parents=True, exist_ok=True)
-    jobs = [(bench, corner) for bench in BENCHES for corner in CORNERS]
+    order = FIRST + [bench for bench in BENCHES if bench not in FIRST]
+    jobs = [(bench, corner) for bench in order for corner in CORNERS]
     workers = int(os.environ.get("JOBS", os.cpu_count()))
     print(f"running {len(jobs)} bench runs on {workers} workers", flush=True)
     with ThreadPoolExecutor(workers) as pool:
@@ -56,9 +71,9 @@ def main():
             handle.write(f"## {bench} ({BENCHES[bench]}) at {corner}\n\n")
             for line in figures + rows:
                 handle.write(f"- {line}\n")
-                failed += "missed" in line or "failed" in line
+            failed += any("missed" in line or "failed" in line for line in figures + rows)
             handle.write("\n")
-    print(f"summary in {summary.relative_to(ROOT)}: {failed} missed rows or failed runs")
+    print(f"summary in {summary.relative_to(ROOT)}: {failed} runs with missed rows or failures")
     sys.exit(1 if failed else 0)
 
 
