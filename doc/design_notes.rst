@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while the first cut was built, with its cause and the fix that the
+Each entry is a design failure met while the design was built, with its cause and the fix that the
 design now carries. Figures name the bench and corner that showed them.
 
 Whole modulator
@@ -39,10 +39,86 @@ Time step collapse and run time
    the same capacitance and the same layout units, and the resistors of the first integrator are one
    instance each. Runs still stopped at random clock edges ("timestep too small" at the clock buffer or
    an input node, between 0.6 and 73 us), with Gear or trapezoidal integration, KLU, smaller TMAX and a
-   1e12 Ohm shunt at every node alike. A capacitance of 1 fF at every node (``cshunt``), the least wire
-   load of any net, let the same decks finish. A gmin of 1e-10 S also let them finish, but its current
-   discharged the floating summing and virtual-ground nodes and moved the densities by 2 to 5% FS, so it
-   is not used. The integration method is Gear with reltol = 1e-3.
+   1e12 Ohm shunt at every node alike. A gmin of 1e-10 S let them finish, but its current discharged the
+   floating summing and virtual-ground nodes and moved the densities by 2 to 5% FS, so it is not used.
+   The deck then carried its own reltol of 1e-3 and a 1 fF shunt capacitance at every node, which the
+   next entry replaces.
+
+False latch flips at reltol 1e-3, and stops at the extreme corners
+   The modulator deck's own ``.option reltol=1e-3`` came after the sign-off header and overrode its
+   1e-4. The time step then grew to about 1 ns ahead of the comparator clock edges, which the circuit
+   makes itself and which are no breakpoints, so the StrongARM and latch jumped state within one step
+   (4 to 13 bit edges 5 ns into a period per 192 periods at typical). Each such flip is 0.008 FS of a
+   128-bit window, which explains the first cut's -0.0254 FS at zero input and the -0.045 FS symmetry
+   error. At slow_cold and fast_hot a Newton step across such an edge ended in NaN. The override is gone.
+   The deck's options now come from the study below, and the density and overload benches count every
+   bit edge that falls outside the 30 ns decision window after a sampling instant.
+
+   The study runs each option set on the three DC inputs at typical for 16 start-up and 192 measured
+   periods, and on the zero input for 16 and 48 periods at slow_cold and fast_hot, all runs at once on
+   the eight cores while other benches ran, so each CPU time is a figure under load
+   (``make accuracy``, which is ``signoff sim study/accuracy.toml accuracy`` at each corner).
+
+   .. list-table:: Densities after 16 start-up and 64 settling periods, typical
+      :header-rows: 1
+
+      * - Options
+        - TMAX
+        - CPU s per period
+        - Edges outside
+        - Zero (FS)
+        - +0.5 FS
+        - -0.5 FS
+        - Largest difference from the reference
+      * - Gear, reltol 1e-5 (reference)
+        - 1 ns
+        - about 22
+        - 0
+        - -0.0005
+        - +0.4922
+        - -0.4922
+        - 0
+      * - Gear, reltol 1e-4
+        - 4 ns
+        - 10.3
+        - 0
+        - -0.0005
+        - +0.4922
+        - -0.4922
+        - 0.0000
+      * - Gear, reltol 3e-4
+        - 4 ns
+        - 7.9
+        - 0
+        - +0.0000
+        - +0.4922
+        - -0.4922
+        - 0.0005
+      * - Gear, reltol 3e-4 (half TMAX)
+        - 2 ns
+        - HALF_CPU
+        - HALF_EDGES
+        - HALF_ZERO
+        - HALF_PLUS
+        - HALF_MINUS
+        - HALF_DIFF
+
+   The reference's CPU time is read from the process while it ran, because its summary line stopped at a
+   repeated time point in its record (the reader now keeps the last of such points). At slow_cold and
+   fast_hot the zero input ran for 16 and 48 periods with each candidate set. Every run finished, with no
+   bit edge outside the decision window and a mean of 0.0000 over the 48 bits. Reltol 1e-4 took 10.2 and
+   10.1 s per period there, and reltol 3e-4 took 7.7 and 7.6 s.
+
+   Reltol 3e-4 with a TMAX of 4 ns is the cheapest set that agrees with the reference within 0.002 FS
+   and finishes at every corner, so the density and overload benches use it, and the 1 fF shunt at
+   every node is gone. With it, the +0.5 FS density over 128 bits starting 0, 16, 32, 48 and 64 periods
+   after start-up is 0.4927, 0.4927, 0.4922, 0.4927 and 0.4922 FS, so the loop is settled within 0.001 FS
+   when start-up ends. The density bench therefore settles for 16 periods instead of 64, and every CI run
+   checks the claim again: its ``density_settled`` row holds the change between the windows that start 0
+   and 16 periods after start-up to 0.002 FS at every corner. The overload bench keeps its 64 settling
+   periods after the overload. The CPU times above were taken with up to 22 simulations sharing the
+   eight cores, which is close to the load of a CI run. The same deck took about 4 s per period on an
+   idle machine in the first cut, at reltol 1e-3.
 
 First integrator
 ----------------
@@ -109,6 +185,25 @@ DAC headroom at slow_cold
    The PMOS source had 0.12 V across its top device and followed the supply by 0.9 %/V. Longer top
    devices and wide cascodes give it 0.16 V.
 
+Phase margin of the reference's loops
+   The loop-gain bench (Middlebrook's double injection at 0 V probes in the schematics) gave the
+   reference's error-amplifier loop 30 to 35 degrees and the regulated cascode of its output mirror 30 to
+   46 degrees. The error amplifier's compensation capacitor to vdd is now 2.4 pF instead of 0.6 pF, and
+   each regulated cascode's gate has 38 fF to vss. The margins are now 56 to 59 and 71 to 74 degrees at
+   the three corners (``loopgain`` bench), and the DAC and bias loops hold 66 and 103 degrees.
+
+Reference headroom at slow transistors with fast passives (open)
+   At ss, 1.08 V and -40 C with the bcs resistor corner (``make crossings``), the DAC's supply
+   sensitivity is 0.445 %/V and one of four PSRR samples gives 43.2 dB. The fast resistors raise Idac by
+   23%, and the reference mirror's PMOS cascodes keep only 90 to 98 mV of drain-source voltage, so they
+   stop acting as cascodes. Sharing the 0.30 V between vdd and va more evenly (a higher cascode bias)
+   should mend it. It is listed on the pending list until it is run.
+
+Common mode in calibration mode
+   In calibration mode the sensor's common mode reaches vcm through the midpoint switches, and vcm has
+   about 90 kOhm behind it, so at slow_cold vcm moves from 0.555 to 0.586 V with a 0.6 V sensor common
+   mode (``offset`` bench decks). No row is moved by it at the three corners.
+
 Comparator and second integrator
 --------------------------------
 
@@ -124,6 +219,41 @@ Newton stalls at the comparator decision
    the schematic. Estimated loads of 5 fF on both drains of the input pair, the tail and both outputs let
    every run of the density bench finish at typical, and the decision still takes under 2 ns.
 
+Comparator reset under the summer's kick
+   The comparator clock was phase 2 delayed through a long-channel inverter, so it fell 0.6 to 1.1 ns
+   before phi1e rose (slow_cold to fast_hot) and about 5.4 ns after phase 2 fell. The StrongARM reset
+   while the summer's switches kicked its inputs. The clock is now the NOR of the delayed phase 2 and the
+   buffered clock, so it falls on the clock edge itself, before phase 2 falls. It falls 6.5 to 7.7 ns
+   before phi1e rises (``clock`` bench, ``clock_comparator_margin`` row at every corner), and its rising
+   edge still waits about 3.4 ns behind phase 2 for the charge sharing. The ``comparator`` bench runs the
+   summer, comparator and latch with the DAC as load over 64 periods of +-1 mV at v1, held and
+   alternating: no wrong decision and no edge outside the decision window, 0.95 ns from the clock to
+   the bit at typical (``signoff sim signoff/sadrctrim.toml comparator --corner typical``).
+
 Loop break of the common-mode feedback
    A 1 MH inductor that held the common-mode node at its DC level resonated with its 0.3 pF near 300 Hz
    and gave a false crossover. The bench ties that node to its DC level through 1e15 Ohm instead.
+
+First integrator layout
+-----------------------
+
+Phase margin lost to routing
+   The first drawn version gave 53 degrees at typical on the extracted netlist, against 65 on the
+   schematic. Long parallel tracks coupled OTA1's first-stage and output nodes. The Metal4 spines now sit
+   next to the amplifier's devices, and the spines that lie side by side were chosen so that no
+   sensitive pair runs together. The worst margin is 56.8 degrees (fast_hot, code 15), which is thin
+   against the 55 degree limit (``signoff run signoff/integrator1.toml``).
+
+Resistor extraction block
+   Magic writes the kit's rppd without its EXTBlock layer (111/0), so LVS did not see the resistors. A
+   short KLayout step (``layout/extblock.py``) adds it to each rppd cell of the GDS.
+
+Vias on narrow fingers
+   The generator's vias on fingers narrower than 0.8 um broke the Metal2 spacing rule, so those fingers
+   take their vias below the device.
+
+Operating point of the extracted netlist
+   The default sparse solver took 140 s for each operating point of the extracted first integrator, and
+   KLU 4 s with the same figures, so the drawn deck uses KLU (it runs no noise analysis, which KLU breaks).
+   At slow_cold the operating point needs ngspice's transient fallback, which takes about 90 s there.
+

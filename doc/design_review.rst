@@ -132,3 +132,120 @@ Second review
      - While code_force is high the search is held in reset and the calibration switches and cell are
        off. When it falls, a new search starts and cal_done stays low until it ends.
      - Not built yet: listed on the pending list with the calibration logic.
+
+Review of the first landing
+---------------------------
+
+The first cut was read as a designer reads it, from its netlists, its sign-off report and diagnostic
+decks built from its own netlists at typical. The calibration search was also worked through with
+variants of the loop script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The modulator deck's own reltol of 1e-3 overrode the header's 1e-4. The time step grew to about
+       1 ns before comparator edges that the circuit makes itself, so the StrongARM and latch jumped
+       state within one step (4 to 13 false flips per 192 periods at typical), and at slow_cold and
+       fast_hot a Newton step across such an edge ended in NaN. The comparator clock also fell only 0.6
+       to 1.1 ns before phi1e rose, so the comparator reset while the summer's switches kicked its inputs.
+     - blocks the density rows and every corner
+     - The deck's override is gone, and its options come from a recorded accuracy study against a
+       reltol 1e-5 reference. The comparator clock is now a NOR of the delayed phase 2 and the clock
+       itself, so it falls on the clock edge, before phase 2 falls and 6.5 to 7.7 ns before phi1e rises.
+     - Accuracy study in the design notes (``make accuracy``); ``clock`` bench (row
+       ``clock_comparator_margin``); ``comparator`` bench (rows ``comparator_decisions``,
+       ``comparator_edges``, ``comparator_decision_time``); ``density`` and ``overload`` benches (rows
+       ``density_edges`` and ``overload_edges``, no bit edge outside the decision window).
+   * - 14
+     - The charge "lost at each DAC transition" was a reading artefact: v1 read at the sampling instant
+       books the loop delay and OTA1's virtual-ground step into the transition period.
+     - minor
+     - The design note is corrected. Charge per period is read at the DAC edge or by integrating the DAC
+       current.
+     - Design notes, entry "Charge at each DAC transition".
+   * - 15
+     - The search stopped at OTA1's output limit, which follows the supply (0.70 V at 1.08 V, up to
+       0.94 V at 1.32 V), so a calibration at 1.32 V run at 1.08 V gave 65.5 dB.
+     - blocks calibration and model SNDR
+     - A v1 limit (its own leaf cell, outside the drawn core) acts in calibration mode only, with its
+       level set by the reference through rppd drawn like the input resistors.
+     - ``limit`` bench (level over Idac R at every corner); loop tables at 1.08 V and 1.32 V.
+   * - 16
+     - The least-P code lies in a flat valley, so a row judged against it is met or missed by the seeds.
+     - blocks the calibration row's meaning
+     - The exhaustive optimum is the least mean P over records four times as long, ties within one
+       standard error taken at the lowest code, at least 8 seeds, and a rise is confirmed on a second
+       record.
+     - Loop tables of the search edge. The model's calibration row is not built yet.
+   * - 17
+     - The stop code follows loop delay, DAC edge asymmetry and calibration DC by several codes.
+     - blocks calibration
+     - With the v1 limit the loop script sweeps loop delay from 2.4% to 10% of T, the measured edge
+       asymmetry and ±0.5% FS of calibration DC.
+     - Loop tables of the search edge; ``offset`` bench holds the calibration DC.
+   * - 18
+     - The model's search does not fit CI in Icarus.
+     - risks CI time
+     - The model runs in Verilator, one single-thread run per code and seed.
+     - Not built yet: the model is on the pending list.
+   * - 19
+     - Three corners of whole-modulator transients cost about 15,000 CPU seconds.
+     - risks every landing
+     - Settling periods are cut only where the study shows the loop settled, the options are the
+       cheapest accurate set, and CI prints the CPU of every bench and their sum.
+     - CI bench times (``scripts/bench_times.py`` with the CPU record of every ngspice run).
+   * - 20
+     - The calibration isolation bench reached its operating point only through the transient fallback.
+     - minor
+     - The floating node is given a defined level in calibration mode.
+     - ``calisolation`` bench.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - With c2 in the loop during the search, v1's swing is neither proportional to α nor monotone in it,
+       and loop delay moves it by about four codes.
+     - blocks the search edge
+     - c2 and its switches are taken out of the circuit. The limit alone sets the edge.
+     - Loop tables of the search edge; ``integrator2`` and ``density`` benches on the circuit without c2.
+   * - 22
+     - A least-P optimum over all codes can land where the limit acts, in a limit cycle with a false low P.
+     - blocks the calibration row's meaning
+     - The exhaustive optimum is taken only over the codes at which the limit never acts.
+     - Loop tables of the search edge. The model's calibration row is not built yet.
+   * - 23
+     - The CPU and wall budgets do not close at the only option set shown accurate.
+     - risks CI
+     - The accuracy study measures the cost per period under load, settling is cut only where shown
+       settled, and the half-TMAX rerun stays in the study, not in CI.
+     - Accuracy study in the design notes; CI bench times with the CPU sum.
+   * - 24
+     - The exhaustive optimum's workload assumed four seeds.
+     - minor
+     - The figure is corrected (134 million periods per corner with eight seeds), and the model runs in
+       Verilator.
+     - Not built yet: the model is on the pending list.
+   * - 25
+     - The reference's error amplifier and the regulated cascodes of the DAC and bias close loops with
+       no stability run.
+     - risks the DAC full scale
+     - A loop-gain bench prints each loop's phase margin at every corner.
+     - ``loopgain`` bench (rows ``loopgain_bias``, ``loopgain_reference``, ``loopgain_reference_mirror``,
+       ``loopgain_dac``, at least 45 degrees).
