@@ -10,15 +10,12 @@ vp1e phi1e 0 0
 vp1eb phi1eb 0 {vdd}
 vp2 phi2 0 {vdd}
 vp2b phi2b 0 0
-vbit bit 0 0
-vbitb bitb 0 {vdd}
-vcal cal 0 0
 
 * first integrator outputs held at vcm through 1 kOhm
 rv1p v1p vcm 1k
 rv1n v1n vcm 1k
 
-xnet v1p v1n netp netn v2p v2n cmfb_net cmref bit bitb cal vcm phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 integrator2
+xnet v1p v1n netp netn v2p v2n cmfb_net cmref vcm phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 integrator2
 xota sgp sgn v2p v2n cmfb_amp cmref ib vdd 0 ota2
 
 * differential injection between the network and the OTA inputs

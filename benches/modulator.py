@@ -17,7 +17,8 @@ from sadrctrim import measure  # noqa: E402
 PERIOD = 390.625e-9
 FULL_SCALE = 0.8
 STARTUP = 16
-SETTLE = 64
+SETTLE = 16
+OVERLOAD_SETTLE = 64
 TAPS = 128
 BIT_DELAY = 150e-9
 SAMPLING_INSTANT = 196e-9
@@ -26,7 +27,7 @@ CODE = 7
 
 # Transient options chosen by the accuracy study (design notes): the cheapest set whose densities agree
 # with the reltol 1e-5 reference within 0.002 FS and that finishes at every corner.
-OPTIONS = "method=gear reltol=1e-4"
+OPTIONS = "method=gear reltol=3e-4"
 TMAX = 4e-9
 
 DECK = """* modulator at {label}
@@ -159,6 +160,11 @@ def run_density(folder):
 
     # densities of the four runs
     densities = {name: measure.density(result["bits"], SETTLE, TAPS) for name, result in results.items()}
+
+    # The settling was cut to SETTLE periods where the study showed the loop settled; the window that
+    # starts right after start-up must still agree with the measured one.
+    settle_change = max(abs(measure.density(result["bits"], 0, TAPS) - densities[name])
+                        for name, result in results.items())
     for name, value in densities.items():
         print(f"{name}: density {value:+.5f} FS")
     print(f"zero_fs = {densities['zero']:.6f}")
@@ -169,18 +175,19 @@ def run_density(folder):
     print(f"cal_fs = {densities['calibration']:.6f}")
     print(f"power_mw = {results['zero']['power_mw']:.5f}")
     print(f"edges_outside = {sum(result['edges'] for result in results.values())}")
+    print(f"settle_change_fs = {settle_change:.6f}")
     print_cost(results, periods)
 
 
 def run_overload(folder):
     """Zero input through the start-up, 1.25 FS for 64 periods, then zero input; density after settling."""
     overload = 64
-    periods = overload + SETTLE + TAPS
+    periods = overload + OVERLOAD_SETTLE + TAPS
     begin = STARTUP * PERIOD
     end = (STARTUP + overload) * PERIOD
     drive = [(0, 0.0), (begin, 0.0), (begin + 1e-9, 1.25), (end, 1.25), (end + 1e-9, 0.0)]
     results = run_inputs(folder, {"overload": (drive, 0)}, periods)
-    recovered_fs = measure.density(results["overload"]["bits"][overload:], SETTLE, TAPS)
+    recovered_fs = measure.density(results["overload"]["bits"][overload:], OVERLOAD_SETTLE, TAPS)
     print(f"recovered_fs = {recovered_fs:.6f}")
     print(f"edges_outside = {results['overload']['edges']}")
     print_cost(results, periods)

@@ -13,18 +13,15 @@ C {ipin.sym} -300 40 0 0 {name=p5 lab=v2p}
 C {ipin.sym} -300 60 0 0 {name=p6 lab=v2n}
 C {opin.sym} -300 80 0 0 {name=p7 lab=cmfb}
 C {ipin.sym} -300 100 0 0 {name=p8 lab=cmref}
-C {ipin.sym} -300 120 0 0 {name=p9 lab=bit}
-C {ipin.sym} -300 140 0 0 {name=p10 lab=bitb}
-C {ipin.sym} -300 160 0 0 {name=p11 lab=cal}
-C {ipin.sym} -300 180 0 0 {name=p12 lab=vcm}
-C {ipin.sym} -300 200 0 0 {name=p13 lab=phi1}
-C {ipin.sym} -300 220 0 0 {name=p14 lab=phi1b}
-C {ipin.sym} -300 240 0 0 {name=p15 lab=phi1e}
-C {ipin.sym} -300 260 0 0 {name=p16 lab=phi1eb}
-C {ipin.sym} -300 280 0 0 {name=p17 lab=phi2}
-C {ipin.sym} -300 300 0 0 {name=p18 lab=phi2b}
-C {iopin.sym} -300 320 0 0 {name=p19 lab=vdd}
-C {iopin.sym} -300 340 0 0 {name=p20 lab=vss}
+C {ipin.sym} -300 120 0 0 {name=p9 lab=vcm}
+C {ipin.sym} -300 140 0 0 {name=p10 lab=phi1}
+C {ipin.sym} -300 160 0 0 {name=p11 lab=phi1b}
+C {ipin.sym} -300 180 0 0 {name=p12 lab=phi1e}
+C {ipin.sym} -300 200 0 0 {name=p13 lab=phi1eb}
+C {ipin.sym} -300 220 0 0 {name=p14 lab=phi2}
+C {ipin.sym} -300 240 0 0 {name=p15 lab=phi2b}
+C {iopin.sym} -300 260 0 0 {name=p16 lab=vdd}
+C {iopin.sym} -300 280 0 0 {name=p17 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=C1 model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 70 0 0 {name=l1 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 100 130 0 0 {name=l2 sig_type=std_logic lab=ap}
@@ -137,146 +134,6 @@ C {lab_pin.sym} 480 580 0 0 {name=l70 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 520 550 0 1 {name=l71 sig_type=std_logic lab=sgn}
 C {lab_pin.sym} 520 580 0 1 {name=l72 sig_type=std_logic lab=vdd}
 T {PMOS half of the gate} 560 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 580 0 0 {name=C15 model=cap_cmim w=6.15u l=6.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 550 0 0 {name=l73 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 900 610 0 0 {name=l74 sig_type=std_logic lab=cp}
-T {Cc2 57 fF: c2 = 0.0487 of Ci at a vdd swing} 940 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 580 0 0 {name=C16 model=cap_cmim w=6.15u l=6.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 550 0 0 {name=l75 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1300 610 0 0 {name=l76 sig_type=std_logic lab=cn}
-T {Cc2, negative side} 1340 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 580 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 610 0 1 {name=l77 sig_type=std_logic lab=cal_b}
-C {lab_pin.sym} 1680 580 0 0 {name=l78 sig_type=std_logic lab=cal}
-C {lab_pin.sym} 1720 550 0 1 {name=l79 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1720 580 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {local inverter for the enable} 1760 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 580 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 550 0 1 {name=l81 sig_type=std_logic lab=cal_b}
-C {lab_pin.sym} 2080 580 0 0 {name=l82 sig_type=std_logic lab=cal}
-C {lab_pin.sym} 2120 610 0 1 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 580 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {local inverter for the enable} 2160 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 740 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 710 0 1 {name=l85 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 80 740 0 0 {name=l86 sig_type=std_logic lab=cal_b}
-C {lab_pin.sym} 120 770 0 1 {name=l87 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 120 740 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {holds the plate at vcm while the search is off} 160 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 740 0 0 {name=M32 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 770 0 1 {name=l89 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 480 740 0 0 {name=l90 sig_type=std_logic lab=cal}
-C {lab_pin.sym} 520 710 0 1 {name=l91 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 520 740 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {PMOS half of the gate} 560 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 740 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 710 0 1 {name=l93 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 880 740 0 0 {name=l94 sig_type=std_logic lab=cal_b}
-C {lab_pin.sym} 920 770 0 1 {name=l95 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 920 740 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {holds the plate at vcm while the search is off} 960 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 740 0 0 {name=M34 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 770 0 1 {name=l97 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 1280 740 0 0 {name=l98 sig_type=std_logic lab=cal}
-C {lab_pin.sym} 1320 710 0 1 {name=l99 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1320 740 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {PMOS half of the gate} 1360 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 740 0 0 {name=M35 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 710 0 1 {name=l101 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 1680 740 0 0 {name=l102 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} 1720 770 0 1 {name=l103 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1720 740 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {plate to vcm in phase 1} 1760 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 740 0 0 {name=M36 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 770 0 1 {name=l105 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 2080 740 0 0 {name=l106 sig_type=std_logic lab=phi1b}
-C {lab_pin.sym} 2120 710 0 1 {name=l107 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 2120 740 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {PMOS half of the gate} 2160 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 870 0 1 {name=l109 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 80 900 0 0 {name=l110 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} 120 930 0 1 {name=l111 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 120 900 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {plate to vcm in phase 1} 160 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=M38 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 930 0 1 {name=l113 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 480 900 0 0 {name=l114 sig_type=std_logic lab=phi1b}
-C {lab_pin.sym} 520 870 0 1 {name=l115 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 520 900 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {PMOS half of the gate} 560 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=M39 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 930 0 1 {name=l117 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 880 900 0 0 {name=l118 sig_type=std_logic lab=phi2b}
-C {lab_pin.sym} 920 870 0 1 {name=l119 sig_type=std_logic lab=pu1}
-C {lab_pin.sym} 920 900 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {vdd stack: phase 2, bit 1, search on} 960 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 900 0 0 {name=M40 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 930 0 1 {name=l121 sig_type=std_logic lab=pu1}
-C {lab_pin.sym} 1280 900 0 0 {name=l122 sig_type=std_logic lab=bitb}
-C {lab_pin.sym} 1320 870 0 1 {name=l123 sig_type=std_logic lab=pu2}
-C {lab_pin.sym} 1320 900 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {vdd stack} 1360 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 900 0 0 {name=M41 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 930 0 1 {name=l125 sig_type=std_logic lab=pu2}
-C {lab_pin.sym} 1680 900 0 0 {name=l126 sig_type=std_logic lab=cal_b}
-C {lab_pin.sym} 1720 870 0 1 {name=l127 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1720 900 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {vdd stack} 1760 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=M42 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 870 0 1 {name=l129 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 2080 900 0 0 {name=l130 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 2120 930 0 1 {name=l131 sig_type=std_logic lab=pd1}
-C {lab_pin.sym} 2120 900 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {vss stack: phase 2, bit 0, search on} 2160 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1060 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1030 0 1 {name=l133 sig_type=std_logic lab=pd1}
-C {lab_pin.sym} 80 1060 0 0 {name=l134 sig_type=std_logic lab=bitb}
-C {lab_pin.sym} 120 1090 0 1 {name=l135 sig_type=std_logic lab=pd2}
-C {lab_pin.sym} 120 1060 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {vss stack} 160 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1060 0 0 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1030 0 1 {name=l137 sig_type=std_logic lab=pd2}
-C {lab_pin.sym} 480 1060 0 0 {name=l138 sig_type=std_logic lab=cal}
-C {lab_pin.sym} 520 1090 0 1 {name=l139 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 1060 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {vss stack} 560 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1060 0 0 {name=M45 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1090 0 1 {name=l141 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 880 1060 0 0 {name=l142 sig_type=std_logic lab=phi2b}
-C {lab_pin.sym} 920 1030 0 1 {name=l143 sig_type=std_logic lab=pu3}
-C {lab_pin.sym} 920 1060 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {vdd stack: phase 2, bit 0, search on} 960 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1060 0 0 {name=M46 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1090 0 1 {name=l145 sig_type=std_logic lab=pu3}
-C {lab_pin.sym} 1280 1060 0 0 {name=l146 sig_type=std_logic lab=bit}
-C {lab_pin.sym} 1320 1030 0 1 {name=l147 sig_type=std_logic lab=pu4}
-C {lab_pin.sym} 1320 1060 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {vdd stack} 1360 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1060 0 0 {name=M47 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 1090 0 1 {name=l149 sig_type=std_logic lab=pu4}
-C {lab_pin.sym} 1680 1060 0 0 {name=l150 sig_type=std_logic lab=cal_b}
-C {lab_pin.sym} 1720 1030 0 1 {name=l151 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1720 1060 0 1 {name=l152 sig_type=std_logic lab=vdd}
-T {vdd stack} 1760 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1060 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1030 0 1 {name=l153 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 2080 1060 0 0 {name=l154 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 2120 1090 0 1 {name=l155 sig_type=std_logic lab=pd3}
-C {lab_pin.sym} 2120 1060 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {vss stack: phase 2, bit 1, search on} 2160 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1220 0 0 {name=M49 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1190 0 1 {name=l157 sig_type=std_logic lab=pd3}
-C {lab_pin.sym} 80 1220 0 0 {name=l158 sig_type=std_logic lab=bit}
-C {lab_pin.sym} 120 1250 0 1 {name=l159 sig_type=std_logic lab=pd4}
-C {lab_pin.sym} 120 1220 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {vss stack} 160 1260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1220 0 0 {name=M50 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1190 0 1 {name=l161 sig_type=std_logic lab=pd4}
-C {lab_pin.sym} 480 1220 0 0 {name=l162 sig_type=std_logic lab=cal}
-C {lab_pin.sym} 520 1250 0 1 {name=l163 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 1220 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {vss stack} 560 1260 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 900 1220 0 0 {name=C5 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 1190 0 0 {name=l165 sig_type=std_logic lab=v2p}
 C {lab_pin.sym} 900 1250 0 0 {name=l166 sig_type=std_logic lab=cmfb}

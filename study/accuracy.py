@@ -51,6 +51,9 @@ def main():
 
     # every set at once, one single-thread run per input
     sets = [REFERENCE] + CANDIDATES if corner == "typical" else CANDIDATES
+    chosen = os.environ.get("STUDY_SETS")
+    if chosen:
+        sets = [item for item in sets if label(*item) in chosen.split(",")]
     inputs = DC_INPUTS if corner == "typical" else {"zero": DC_INPUTS["zero"]}
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(len(sets)) as pool:

@@ -9,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "loop"))
 import loop  # noqa: E402
+from sadrctrim import decimate, variance  # noqa: E402
 
 RATIO = 2.5
 K2 = 0.18
@@ -38,7 +39,7 @@ def test_ideal_sqnr_at_minus_6_dbfs():
     sndr, peak1, _ = loop.tone_run(ideal, np.ones(2), 2**15, seeds=np.arange(2))
     print(f"  SQNR {sndr.round(1)} dB against bound {bound:.1f} dB")
     assert sndr.min() > bound
-    assert peak1.max() < loop.OTA1_LINEAR
+    assert peak1.max() < loop.ota1_range(loop.SUPPLIES[0])
 
 
 def test_ntf_zero_placement():
@@ -66,7 +67,7 @@ def test_ntf_zero_placement():
 
 def test_search_finds_convex_minimum():
     for minimum in (6, 9):
-        costs = [1 + 0.5 * (code - minimum) ** 2 for code in range(16)]
+        costs = [1 + 2 * (code - minimum) ** 2 for code in range(16)]
         assert loop.search(costs) == minimum
 
 
@@ -80,17 +81,37 @@ def test_search_without_rise_takes_least():
 def test_search_stops_at_first_rise():
     costs = [1.0] * 16
     costs[10] = 0.5
-    costs[9] = 0.8
     costs[3] = 0.1
     assert loop.search(costs) == 10
     assert loop.search(costs, threshold=1.0) == 3
 
 
-def test_contrast_takes_the_weaker_side():
-    mean = np.array([9.0, 5.0, 2.0, 1.5, 1.0, 1.2, 1.1, 3.0])
-    scatter = np.full(8, 0.1)
-    assert near(loop.contrast(mean, scatter, 4), 1.0, 1e-9)
-    assert near(loop.contrast(mean[::-1], scatter, 3), 1.0, 1e-9)
+def test_search_backs_off_from_the_rise():
+    costs = [1.0] * 16
+    costs[6] = 2.0
+    assert loop.search(costs) == 7
+    assert loop.search(costs, back_off=1) == 8
+    costs[14] = 2.0
+    assert loop.search(costs, back_off=1) == 15
+
+
+def test_search_needs_a_confirmed_rise():
+    costs = [1.0] * 16
+    costs[10] = 2.0
+    costs[4] = 2.0
+    confirm = [1.0] * 16
+    confirm[4] = 2.0
+    assert loop.search(costs) == 11
+    assert loop.search(costs, confirm) == 5
+
+
+def test_optimum_skips_limited_codes_and_takes_the_lowest_tie():
+    mean = np.array([0.5, 3.0, 1.02, 1.0, 1.01, 1.2])
+    error = np.full(6, 0.03)
+    acted = np.array([True, True, False, False, False, False])
+    assert loop.exhaustive_optimum(mean, error, acted) == 2
+    assert loop.exhaustive_optimum(mean, np.full(6, 0.001), acted) == 3
+    assert loop.exhaustive_optimum(mean, error, np.ones(6, bool)) is None
 
 
 # calibration measure
@@ -103,11 +124,35 @@ def test_measure_filter_is_flat_in_band():
     assert np.all(response[5:] < -40)
 
 
+def test_record_measure_matches_the_decimator():
+    taps = loop.design_fir(loop.FIR_TAPS, stop_hz=loop.FIR_STOP_HZ)
+    design = loop.make_loop(RATIO, K2, clip=0.7, limit=loop.limit_level(), asymmetry=loop.asymmetry_fraction())
+    alpha = np.array([1.0, 1.3])
+    record = 2**13
+    costs, _, _ = loop.measure_lanes(design, alpha, np.full(2, loop.CAL_INPUT), np.arange(2), record, 2, taps, 13)
+    bits, _, _ = loop.simulate(design, alpha, 2 * record, dc=loop.CAL_INPUT, seeds=np.arange(2), calibration=True)
+    expected = [variance(decimate(bits[index * record:(index + 1) * record], taps), 13) * loop.FULL_SCALE**2 for index in (0, 1)]
+    print(f"  costs {costs.ravel()}")
+    assert np.allclose(costs, expected)
+
+
+def test_limit_acts_in_calibration_mode_only():
+    design = loop.make_loop(RATIO, K2, clip=0.94, limit=loop.limit_level())
+    alpha = np.full(2, 1.3)
+    _, held, _ = loop.simulate(design, alpha, 2**13, dc=loop.CAL_INPUT, seeds=np.arange(2), calibration=True)
+    _, free, _ = loop.simulate(design, alpha, 2**13, dc=loop.CAL_INPUT, seeds=np.arange(2))
+    print(f"  v1 peak {held.round(3)} V held, {free.round(3)} V free")
+    assert np.all(held <= loop.limit_level() + 1e-9)
+    assert np.all(free > loop.limit_level())
+
+
 def test_cost_follows_rc_only():
-    design = loop.make_loop(RATIO, K2, c2_shift=-0.6)
+    design = loop.make_loop(RATIO, K2, clip=0.7, limit=loop.limit_level())
     taps = loop.design_fir(loop.FIR_TAPS, stop_hz=loop.FIR_STOP_HZ)
     factors = [(1.1, 1.0), (1.0, 1.1), (0.9, 1.0)]
-    mean, _, _, _ = loop.cost_curves(design, None, 2**13, 1, taps, 13, factors=factors)
-    assert np.array_equal(mean[0], mean[1])
-    assert not np.array_equal(mean[0], mean[2])
-    assert np.all(mean > 0)
+    alpha = np.concatenate([loop.code_alpha(np.arange(loop.CODES), r_factor=r, c_factor=c) for r, c in factors])
+    costs, _, _ = loop.measure_lanes(design, alpha, np.full(alpha.size, loop.CAL_INPUT), np.zeros(alpha.size, int), 2**13, 1, taps, 13)
+    costs = costs[0].reshape(len(factors), loop.CODES)
+    assert np.array_equal(costs[0], costs[1])
+    assert not np.array_equal(costs[0], costs[2])
+    assert np.all(costs > 0)

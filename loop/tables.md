@@ -39,164 +39,295 @@ A 1 kHz tone at OSR 64, 131072 periods, no clip. Each figure is the power mean o
 
 ## c) Calibration cost against code
 
-The cost P is the variance of the decimated record of the calibration input (0.0312 FS) with c2
-switched on, thermal noise at 30 uV rms in the band, ELD 8% and OTA1 clipped at
-0.7 V. Records hold 262144 periods after a cleared decimator and 13 discarded samples,
-over 8 seeds. The c2 shift is the change of the ratio of first- to second-order path at alpha = 1
-while c2 is on (negative means the c2 charge follows the bit). The contrast is the distance of the codes
-two steps from the least mean P, in units of the larger scatter, and must exceed 3. The tone swing is
-that of the -6 dBFS tone in normal operation at the alpha of the median search result.
-
-Choices of the search-mode c2 at RC 1.00:
-
-| c2 shift | c2 | least mean P | search codes | alpha | tone v1 (V) | contrast | usable |
-|---|---|---|---|---|---|---|---|
-| +0.00 | +0.0000 | 0 | 5 1 1 0 0 0 0 3 | 1.327 | 0.684 | 1.0 | no |
-| +1.00 | +0.0696 | 4 | 0 0 5 2 0 4 4 4 | 1.164 | 0.600 | 0.4 | no |
-| -0.30 | -0.0209 | 2 | 1 2 2 1 3 1 2 0 | 1.268 | 0.654 | 0.4 | no |
-| -0.50 | -0.0348 | 1 | 2 2 1 1 5 1 1 1 | 1.268 | 0.654 | 1.6 | no |
-| -0.60 | -0.0417 | 1 | 1 1 1 1 1 1 1 1 | 1.268 | 0.654 | 1.2 | no |
-| -0.70 | -0.0487 | 6 | 6 6 6 6 6 6 6 11 | 1.036 | 0.535 | 0.8 | yes |
-| -0.75 | -0.0522 | 6 | 12 12 12 12 12 12 12 12 | 0.850 | 0.439 | 2.2 | no |
-| -0.80 | -0.0556 | 6 | 12 12 12 12 12 12 12 12 | 0.850 | 0.439 | 7.3 | no |
-
-A choice is usable when the tone swing stays within 0.9 of OTA1's 0.7 V and the alpha of the
-search lies within 0.03 of 0.975 to 1.079, the range that every RC corner can reach.
-The usable choice of best contrast is taken: c2 shift -0.70.
+The search runs the plain feedforward loop with the calibration input (0.0312 FS), and a v1 limit at
+0.495 V differential (1.238 times Idac R, the limit bench's typical figure) holds v1 in
+calibration mode only. The limit's level follows the reference, so in the model it is a fixed fraction of full
+scale at every corner, while OTA1's range follows the supply (0.70 V at 1.08 V). The cost P is the
+variance of a decimated record of 65536 periods after a cleared decimator and 13 discarded samples, with
+thermal noise at 30 uV rms in the band, ELD 8% and a DAC edge asymmetry of 0.3 fC. During the
+search a white dither of 95 uV rms in the band is added at the input (100 uV rms in all), because
+without it the idle patterns of the small DC input leave bumps of a few percent in P that stop the search early
+and move the least-P code along the flat valley (Loop design attempts, 9 and 10).
+The long records are 4 times as long, on other seeds. A limit count is the number of seeds whose long
+record saw the limit act after the discard.
 
 RC 0.80 of nominal:
 
-| code | alpha | mean P (1e-9 V^2) | scatter | step to code+1 / scatter | v1 peak (V) |
-|---|---|---|---|---|---|
-| 0 | 1.659 | 4446.734 | 2.0% | -32.0 | 0.700 |
-| 1 | 1.585 | 9782.515 | 1.7% | +57.3 | 0.700 |
-| 2 | 1.517 | 242.662 | 3.5% | -67.5 | 0.700 |
-| 3 | 1.455 | 1140.113 | 1.2% | +80.7 | 0.700 |
-| 4 | 1.398 | 66.754 | 4.9% | -8.2 | 0.700 |
-| 5 | 1.345 | 93.723 | 2.7% | +32.1 | 0.700 |
-| 6 | 1.296 | 13.296 | 2.9% | -7.5 | 0.700 |
-| 7 | 1.250 | 539.895 | 12.9% | +3.6 | 0.700 |
-| 8 | 1.207 | 287.805 | 8.6% | +1.8 | 0.700 |
-| 9 | 1.168 | 243.874 | 5.4% | +10.5 | 0.700 |
-| 10 | 1.131 | 105.249 | 4.2% | -18.7 | 0.700 |
-| 11 | 1.096 | 188.276 | 1.4% | +66.7 | 0.700 |
-| 12 | 1.063 | 9.450 | 2.9% | +1.3 | 0.700 |
-| 13 | 1.032 | 9.104 | 2.2% | +0.3 | 0.689 |
-| 14 | 1.003 | 9.019 | 2.9% | -1.1 | 0.671 |
-| 15 | 0.975 | 9.357 | 3.3% |  | 0.653 |
-
-RC 0.82 of nominal:
-
-| code | alpha | mean P (1e-9 V^2) | scatter | step to code+1 / scatter | v1 peak (V) |
-|---|---|---|---|---|---|
-| 0 | 1.618 | 841.832 | 1.5% | -19.5 | 0.700 |
-| 1 | 1.546 | 1161.063 | 1.4% | +55.2 | 0.700 |
-| 2 | 1.480 | 257.073 | 1.8% | +0.8 | 0.700 |
-| 3 | 1.419 | 248.446 | 4.1% | -0.3 | 0.700 |
-| 4 | 1.363 | 252.727 | 4.9% | +13.8 | 0.700 |
-| 5 | 1.312 | 80.264 | 4.5% | -2.7 | 0.700 |
-| 6 | 1.264 | 157.894 | 18.0% | -3.5 | 0.700 |
-| 7 | 1.220 | 256.116 | 7.2% | +0.1 | 0.700 |
-| 8 | 1.178 | 253.934 | 5.3% | -0.2 | 0.700 |
-| 9 | 1.139 | 257.394 | 6.2% | +15.1 | 0.700 |
-| 10 | 1.103 | 16.428 | 3.4% | +9.5 | 0.700 |
-| 11 | 1.069 | 11.073 | 3.8% | +4.6 | 0.700 |
-| 12 | 1.037 | 9.114 | 3.2% | -0.1 | 0.693 |
-| 13 | 1.007 | 9.139 | 2.9% | +0.2 | 0.673 |
-| 14 | 0.978 | 9.078 | 1.4% | -2.0 | 0.655 |
-| 15 | 0.952 | 9.703 | 3.2% |  | 0.662 |
+| code | alpha | mean P (1e-9 V^2) | scatter | long-record P (1e-9 V^2) | limit count | v1 peak (V) |
+|---|---|---|---|---|---|---|
+| 0 | 1.659 | 0.867 | 6.0% | 0.867 | 460143 | 0.495 |
+| 1 | 1.585 | 1.470 | 4.0% | 1.483 | 404846 | 0.495 |
+| 2 | 1.517 | 0.782 | 7.8% | 0.767 | 348417 | 0.495 |
+| 3 | 1.455 | 6.908 | 8.1% | 7.127 | 276741 | 0.495 |
+| 4 | 1.398 | 2783.326 | 2.8% | 2776.423 | 81437 | 0.495 |
+| 5 | 1.345 | 455.795 | 3.1% | 453.393 | 73661 | 0.495 |
+| 6 | 1.296 | 1664.317 | 1.9% | 1663.920 | 127418 | 0.495 |
+| 7 | 1.250 | 308.925 | 7.4% | 307.269 | 33349 | 0.495 |
+| 8 | 1.207 | 1065.652 | 4.7% | 1051.872 | 48252 | 0.495 |
+| 9 | 1.168 | 642.427 | 4.4% | 626.881 | 23034 | 0.495 |
+| 10 | 1.131 | 238.628 | 10.8% | 232.941 | 10360 | 0.495 |
+| 11 | 1.096 | 369.248 | 5.0% | 405.417 | 21572 | 0.495 |
+| 12 | 1.063 | 65.591 | 7.4% | 62.990 | 8994 | 0.495 |
+| 13 | 1.032 | 26.401 | 12.5% | 25.352 | 2674 | 0.495 |
+| 14 | 1.003 | 20.073 | 5.0% | 19.179 | 174 | 0.495 |
+| 15 | 0.975 | 19.779 | 4.1% | 19.645 | 0 | 0.487 |
 
 RC 1.00 of nominal:
 
-| code | alpha | mean P (1e-9 V^2) | scatter | step to code+1 / scatter | v1 peak (V) |
-|---|---|---|---|---|---|
-| 0 | 1.327 | 51.498 | 4.3% | +2.6 | 0.700 |
-| 1 | 1.268 | 32.121 | 23.5% | -6.4 | 0.700 |
-| 2 | 1.214 | 278.017 | 13.8% | +0.8 | 0.700 |
-| 3 | 1.164 | 248.397 | 4.3% | +21.2 | 0.700 |
-| 4 | 1.118 | 23.316 | 5.6% | +6.2 | 0.700 |
-| 5 | 1.076 | 15.211 | 2.1% | +19.0 | 0.700 |
-| 6 | 1.036 | 9.019 | 3.4% | -0.0 | 0.692 |
-| 7 | 1.000 | 9.022 | 2.6% | -0.8 | 0.669 |
-| 8 | 0.966 | 9.269 | 3.3% | -1.6 | 0.647 |
-| 9 | 0.934 | 10.022 | 4.8% | -2.8 | 0.651 |
-| 10 | 0.904 | 12.285 | 6.7% | +1.5 | 0.700 |
-| 11 | 0.877 | 11.029 | 3.0% | -1.2 | 0.700 |
-| 12 | 0.850 | 11.590 | 3.9% | -2.1 | 0.700 |
-| 13 | 0.826 | 12.549 | 2.5% | -2.4 | 0.680 |
-| 14 | 0.802 | 13.551 | 3.1% | -2.2 | 0.661 |
-| 15 | 0.780 | 15.032 | 4.4% |  | 0.643 |
-
-RC 1.20 of nominal:
-
-| code | alpha | mean P (1e-9 V^2) | scatter | step to code+1 / scatter | v1 peak (V) |
-|---|---|---|---|---|---|
-| 0 | 1.106 | 19.549 | 5.4% | +10.0 | 0.700 |
-| 1 | 1.056 | 8.936 | 3.1% | -0.6 | 0.700 |
-| 2 | 1.011 | 9.160 | 4.3% | -0.3 | 0.676 |
-| 3 | 0.970 | 9.276 | 3.6% | -1.6 | 0.650 |
-| 4 | 0.932 | 9.852 | 3.5% | -3.9 | 0.650 |
-| 5 | 0.896 | 12.623 | 5.7% | -1.5 | 0.700 |
-| 6 | 0.864 | 13.672 | 4.4% | +3.2 | 0.700 |
-| 7 | 0.833 | 11.771 | 2.5% | -3.1 | 0.686 |
-| 8 | 0.805 | 13.134 | 3.4% | -3.5 | 0.664 |
-| 9 | 0.779 | 15.455 | 4.3% | -2.5 | 0.642 |
-| 10 | 0.754 | 17.092 | 3.5% | -2.6 | 0.622 |
-| 11 | 0.730 | 18.987 | 3.8% | -4.4 | 0.603 |
-| 12 | 0.709 | 23.259 | 4.2% | -0.5 | 0.700 |
-| 13 | 0.688 | 23.814 | 4.5% | +1.1 | 0.695 |
-| 14 | 0.669 | 22.635 | 4.9% | -0.5 | 0.677 |
-| 15 | 0.650 | 23.235 | 3.6% |  | 0.659 |
+| code | alpha | mean P (1e-9 V^2) | scatter | long-record P (1e-9 V^2) | limit count | v1 peak (V) |
+|---|---|---|---|---|---|---|
+| 0 | 1.327 | 766.983 | 7.2% | 734.571 | 53149 | 0.495 |
+| 1 | 1.268 | 581.754 | 4.4% | 593.059 | 64860 | 0.495 |
+| 2 | 1.214 | 760.543 | 7.5% | 783.663 | 74998 | 0.495 |
+| 3 | 1.164 | 700.145 | 2.9% | 726.977 | 32690 | 0.495 |
+| 4 | 1.118 | 180.668 | 5.2% | 184.900 | 10691 | 0.495 |
+| 5 | 1.076 | 96.922 | 7.2% | 95.827 | 6788 | 0.495 |
+| 6 | 1.036 | 27.106 | 10.4% | 26.332 | 3624 | 0.495 |
+| 7 | 1.000 | 20.239 | 3.4% | 19.209 | 105 | 0.495 |
+| 8 | 0.966 | 19.924 | 4.2% | 19.531 | 0 | 0.481 |
+| 9 | 0.934 | 20.023 | 6.2% | 19.556 | 0 | 0.466 |
+| 10 | 0.904 | 19.882 | 3.7% | 19.855 | 0 | 0.452 |
+| 11 | 0.877 | 20.405 | 3.7% | 20.176 | 0 | 0.438 |
+| 12 | 0.850 | 21.140 | 3.9% | 20.066 | 0 | 0.425 |
+| 13 | 0.826 | 20.918 | 5.2% | 20.201 | 0 | 0.412 |
+| 14 | 0.802 | 21.091 | 7.1% | 20.378 | 0 | 0.400 |
+| 15 | 0.780 | 20.367 | 5.7% | 20.497 | 0 | 0.389 |
 
 RC 1.23 of nominal:
 
-| code | alpha | mean P (1e-9 V^2) | scatter | step to code+1 / scatter | v1 peak (V) |
-|---|---|---|---|---|---|
-| 0 | 1.079 | 18.149 | 6.0% | +8.2 | 0.700 |
-| 1 | 1.031 | 9.137 | 3.5% | -0.5 | 0.689 |
-| 2 | 0.987 | 9.295 | 2.8% | -1.7 | 0.660 |
-| 3 | 0.946 | 9.745 | 2.8% | -1.5 | 0.659 |
-| 4 | 0.909 | 10.575 | 5.1% | -0.9 | 0.700 |
-| 5 | 0.875 | 11.082 | 2.1% | -1.7 | 0.700 |
-| 6 | 0.843 | 11.664 | 2.9% | -3.3 | 0.693 |
-| 7 | 0.813 | 12.785 | 2.7% | -3.2 | 0.670 |
-| 8 | 0.785 | 14.154 | 3.1% | -4.3 | 0.647 |
-| 9 | 0.760 | 16.382 | 3.2% | -4.1 | 0.626 |
-| 10 | 0.735 | 18.720 | 3.0% | -3.3 | 0.607 |
-| 11 | 0.713 | 21.768 | 4.3% | -2.1 | 0.700 |
-| 12 | 0.691 | 23.908 | 4.2% | +1.1 | 0.698 |
-| 13 | 0.671 | 22.850 | 3.5% | -0.4 | 0.679 |
-| 14 | 0.652 | 23.298 | 4.6% | -2.1 | 0.661 |
-| 15 | 0.634 | 25.502 | 2.0% |  | 0.700 |
+| code | alpha | mean P (1e-9 V^2) | scatter | long-record P (1e-9 V^2) | limit count | v1 peak (V) |
+|---|---|---|---|---|---|---|
+| 0 | 1.079 | 91.435 | 11.1% | 91.729 | 6627 | 0.495 |
+| 1 | 1.031 | 25.135 | 7.8% | 24.559 | 2244 | 0.495 |
+| 2 | 0.987 | 19.595 | 6.4% | 19.521 | 0 | 0.493 |
+| 3 | 0.946 | 20.142 | 4.8% | 19.927 | 0 | 0.472 |
+| 4 | 0.909 | 19.773 | 5.0% | 19.969 | 0 | 0.453 |
+| 5 | 0.875 | 20.338 | 4.7% | 20.032 | 0 | 0.436 |
+| 6 | 0.843 | 20.403 | 4.8% | 20.224 | 0 | 0.421 |
+| 7 | 0.813 | 19.847 | 4.6% | 20.148 | 0 | 0.406 |
+| 8 | 0.785 | 21.207 | 3.1% | 19.936 | 0 | 0.392 |
+| 9 | 0.760 | 20.620 | 4.5% | 20.309 | 0 | 0.379 |
+| 10 | 0.735 | 20.603 | 3.9% | 20.398 | 0 | 0.367 |
+| 11 | 0.713 | 21.234 | 3.6% | 20.576 | 0 | 0.355 |
+| 12 | 0.691 | 21.340 | 3.5% | 20.852 | 0 | 0.345 |
+| 13 | 0.671 | 21.106 | 7.2% | 20.717 | 0 | 0.335 |
+| 14 | 0.652 | 21.554 | 3.4% | 20.591 | 0 | 0.325 |
+| 15 | 0.634 | 21.263 | 4.3% | 21.098 | 0 | 0.316 |
 
-Summary. The search result is per seed. The exhaustive optimum is the least mean P on records four times
-as long over 4 seeds. The SNDR is that of the -6 dBFS tone with thermal noise, ELD and clip, at
-each seed's chosen code, over the first 4 seeds.
+## d) Search against the exhaustive optimum
 
-| RC | code of alpha 1 | least mean P | exhaustive optimum | search codes | contrast | SNDR mean (dB) | SNDR least (dB) | tone v1 (V) |
-|---|---|---|---|---|---|---|---|---|
-| 0.80 | 14 | 14 | 13 | 12 12 12 12 12 12 12 12 | 1.6 | 72.3 | 71.9 | 0.548 |
-| 0.82 | 13 | 14 | 13 | 11 12 11 11 11 12 12 11 | 0.1 | 72.2 | 71.8 | 0.543 |
-| 1.00 | 7 | 6 | 6 | 6 6 6 6 6 6 6 11 | 0.8 | 72.2 | 72.0 | 0.533 |
-| 1.20 | 2 | 1 | 1 | 1 1 1 1 7 1 1 7 | 1.0 | 71.9 | 71.5 | 0.545 |
-| 1.23 | 2 | 1 | 1 | 1 1 1 1 1 1 1 1 | 1.9 | 72.2 | 72.1 | 0.536 |
+The search measures code 15 twice, steps down and stops at the first rise of P by more than 15% over the mean
+P of the two codes above, once a second record of the same code shows the rise again. It then returns the code
+2 above the rise, since the limit starts to act on rare peaks about one code before P rises (Loop design
+attempts, 11). Without a rise it takes the code of least recorded P. The exhaustive optimum takes, over the
+codes at which the limit never acts in any long record,
+the least mean long-record P, and codes whose mean lies within their standard error of it count as tied, the
+lowest of them taken. The error is the largest distance of a seed's search code from it. Nominal case: supply
+1.08 V, ELD 8%, calibration input 0.0312 FS, edge asymmetry 0.3 fC,
+8 seeds. The tone is -6 dBFS at 1 kHz in normal operation at 1.08 V, at each seed's code.
 
-The contrast criterion is not met: no choice tried gives one minimum whose codes two steps away differ by more than three times the scatter at every RC. The figures above are the best found.
+| RC | code of alpha 1 | exhaustive optimum | search codes | error (codes) | SNDR mean (dB) | SNDR least (dB) | tone v1 (V) |
+|---|---|---|---|---|---|---|---|
+| 0.80 | 14 | 15 | 15 15 15 14 15 15 15 15 | 1 | 72.1 | 71.7 | 0.508 |
+| 0.81 | 14 | 15 | 14 14 14 14 14 14 14 14 | 1 | 72.2 | 71.9 | 0.513 |
+| 0.82 | 13 | 15 | 14 13 14 14 14 13 14 14 | 2 | 72.2 | 72.0 | 0.516 |
+| 0.83 | 13 | 14 | 13 13 13 13 13 13 13 13 | 1 | 72.1 | 71.7 | 0.513 |
+| 0.84 | 12 | 13 | 13 13 13 13 13 13 13 13 | 0 | 72.2 | 71.8 | 0.507 |
+| 0.85 | 12 | 13 | 12 13 13 13 12 13 13 13 | 1 | 72.1 | 71.7 | 0.519 |
+| 0.86 | 12 | 12 | 12 12 12 12 12 12 12 12 | 0 | 72.1 | 71.9 | 0.512 |
+| 0.87 | 11 | 12 | 12 12 12 12 12 12 12 12 | 0 | 72.0 | 71.4 | 0.506 |
+| 0.88 | 11 | 12 | 12 11 11 11 11 12 11 12 | 1 | 72.0 | 71.6 | 0.514 |
+| 0.89 | 11 | 11 | 11 11 11 11 11 11 11 11 | 0 | 71.9 | 71.4 | 0.510 |
+| 0.90 | 10 | 11 | 11 11 11 11 11 11 11 11 | 0 | 72.0 | 71.7 | 0.505 |
+| 0.91 | 10 | 11 | 10 10 11 10 10 10 10 10 | 1 | 72.2 | 71.9 | 0.513 |
+| 0.92 | 9 | 10 | 10 10 10 10 10 10 10 10 | 0 | 72.0 | 71.5 | 0.512 |
+| 0.93 | 9 | 10 | 10 10 10 10 9 10 10 10 | 1 | 72.1 | 71.8 | 0.514 |
+| 0.94 | 9 | 10 | 9 10 10 10 9 10 9 9 | 1 | 72.0 | 71.8 | 0.516 |
+| 0.95 | 9 | 9 | 9 9 9 9 9 9 9 9 | 0 | 71.8 | 71.3 | 0.510 |
+| 0.96 | 8 | 10 | 9 9 9 9 9 9 9 9 | 1 | 71.9 | 71.4 | 0.506 |
+| 0.97 | 8 | 9 | 9 8 9 8 8 9 9 9 | 1 | 72.0 | 71.5 | 0.512 |
+| 0.98 | 8 | 8 | 8 8 9 8 8 8 8 8 | 1 | 72.1 | 71.4 | 0.505 |
+| 0.99 | 7 | 8 | 8 8 8 8 8 8 8 8 | 0 | 71.8 | 71.3 | 0.505 |
+| 1.00 | 7 | 8 | 8 8 8 8 8 8 8 8 | 0 | 72.0 | 71.7 | 0.499 |
+| 1.01 | 7 | 7 | 8 8 7 7 7 8 7 7 | 1 | 72.0 | 71.6 | 0.513 |
+| 1.02 | 6 | 7 | 7 7 7 7 7 7 7 7 | 0 | 72.0 | 71.8 | 0.511 |
+| 1.03 | 6 | 7 | 7 7 7 7 7 7 7 7 | 0 | 72.0 | 71.4 | 0.507 |
+| 1.04 | 6 | 7 | 7 7 7 7 7 7 7 7 | 0 | 72.2 | 71.6 | 0.498 |
+| 1.05 | 6 | 6 | 6 6 6 6 6 6 6 7 | 1 | 72.0 | 71.7 | 0.510 |
+| 1.06 | 5 | 6 | 6 6 6 6 6 6 6 6 | 0 | 71.9 | 71.6 | 0.508 |
+| 1.07 | 5 | 6 | 6 6 6 6 6 6 6 6 | 0 | 72.0 | 71.4 | 0.503 |
+| 1.08 | 5 | 6 | 6 6 6 6 6 6 6 6 | 0 | 72.1 | 71.7 | 0.496 |
+| 1.09 | 5 | 5 | 5 5 5 5 5 6 6 5 | 1 | 72.0 | 71.6 | 0.511 |
+| 1.10 | 4 | 5 | 5 5 5 5 5 5 5 5 | 0 | 72.1 | 71.6 | 0.504 |
+| 1.11 | 4 | 6 | 5 5 5 5 5 5 5 5 | 1 | 72.1 | 71.7 | 0.498 |
+| 1.12 | 4 | 5 | 5 5 5 5 5 5 5 5 | 0 | 72.1 | 71.5 | 0.500 |
+| 1.13 | 4 | 4 | 4 4 5 5 5 5 5 5 | 1 | 72.0 | 71.8 | 0.511 |
+| 1.14 | 4 | 4 | 4 4 4 4 4 4 4 4 | 0 | 72.3 | 72.0 | 0.503 |
+| 1.15 | 3 | 4 | 4 4 4 4 4 4 4 4 | 0 | 72.1 | 71.6 | 0.504 |
+| 1.16 | 3 | 4 | 4 4 4 4 4 4 4 4 | 0 | 72.0 | 71.2 | 0.501 |
+| 1.17 | 3 | 4 | 4 4 4 4 4 4 4 4 | 0 | 72.1 | 71.5 | 0.496 |
+| 1.18 | 3 | 3 | 3 3 3 4 3 3 3 4 | 1 | 71.9 | 71.3 | 0.506 |
+| 1.19 | 2 | 3 | 3 3 3 3 3 3 3 3 | 0 | 72.2 | 71.7 | 0.504 |
+| 1.20 | 2 | 3 | 3 3 3 3 3 3 3 3 | 0 | 72.0 | 71.7 | 0.503 |
+| 1.21 | 2 | 3 | 3 3 3 3 3 3 3 3 | 0 | 71.9 | 71.5 | 0.496 |
+| 1.22 | 2 | 3 | 3 3 3 3 3 3 3 3 | 0 | 71.9 | 71.4 | 0.491 |
+| 1.23 | 2 | 2 | 3 2 3 3 2 3 3 3 | 1 | 72.1 | 71.4 | 0.510 |
 
-## d) R and C moved apart
+## e) Search edge over delay, asymmetry, calibration DC and supply
 
-The input resistors, the DAC reference resistor and the resonator resistor are rppd of one width, so they move
-together, while the array and the second integrator's capacitors are cap_cmim. The same seeds are used in
-every row, so equal RC must give the same codes.
+Each case changes the nominal one as named. The nominal case covers every 0.01 of RC; the others, to bound the
+run time, cover RC 0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20, 1.23 only. The tone runs at 1.08 V in every case, so the
+1.32 V case shows a code chosen at the high supply and used at the low one.
+
+| case | supply (V) | ELD | calibration input (FS) | asymmetry (fC) | RC values | worst error (codes) | RC with error above 1 | search codes | SNDR least (dB) | tone v1 (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nominal | 1.08 | 8.0% | 0.0312 | 0.3 | 44 | 2 | 0.82 | 2 to 15 | 71.2 | 0.519 |
+| ELD 2.4% | 1.08 | 2.4% | 0.0312 | 0.3 | 10 | 1 | none | 2 to 14 | 71.3 | 0.503 |
+| ELD 10% | 1.08 | 10.0% | 0.0312 | 0.3 | 10 | 12 | 1.00 1.20 | 2 to 15 | 71.1 | 0.524 |
+| DC +0.5% FS | 1.08 | 8.0% | 0.0362 | 0.3 | 10 | 10 | 0.90 1.10 | 2 to 15 | 71.3 | 0.510 |
+| DC -0.5% FS | 1.08 | 8.0% | 0.0262 | 0.3 | 10 | 1 | none | 2 to 15 | 71.3 | 0.520 |
+| supply 1.32 V | 1.32 | 8.0% | 0.0312 | 0.3 | 10 | 1 | none | 2 to 15 | 71.3 | 0.519 |
+| no edge asymmetry | 1.08 | 8.0% | 0.0312 | 0.0 | 10 | 1 | none | 2 to 15 | 71.2 | 0.509 |
+| ELD 2.4%, DC -0.5% FS | 1.08 | 2.4% | 0.0262 | 0.3 | 10 | 1 | none | 2 to 14 | 71.3 | 0.500 |
+| ELD 10%, DC +0.5% FS | 1.08 | 10.0% | 0.0362 | 0.3 | 10 | 3 | 0.90 1.00 | 2 to 15 | 71.1 | 0.518 |
+
+ELD 2.4%, exhaustive optimum and search codes per RC:
+
+| RC | optimum | search codes | error |
+|---|---|---|---|
+| 0.80 | 14 | 14 14 14 14 14 14 14 14 | 0 |
+| 0.85 | 12 | 12 11 11 12 11 12 12 12 | 1 |
+| 0.90 | 10 | 10 10 10 10 10 10 10 10 | 0 |
+| 0.95 | 9 | 8 8 8 8 8 8 8 8 | 1 |
+| 1.00 | 7 | 7 7 7 7 7 7 7 7 | 0 |
+| 1.05 | 6 | 6 6 6 6 6 6 6 6 | 0 |
+| 1.10 | 4 | 5 5 5 5 4 4 4 5 | 1 |
+| 1.15 | 3 | 3 3 3 3 3 4 3 4 | 1 |
+| 1.20 | 2 | 2 2 3 3 2 3 2 3 | 1 |
+| 1.23 | 2 | 2 2 2 2 2 2 2 2 | 0 |
+
+ELD 10%, exhaustive optimum and search codes per RC:
+
+| RC | optimum | search codes | error |
+|---|---|---|---|
+| 0.80 | 15 | 15 15 15 15 15 15 15 15 | 0 |
+| 0.85 | 13 | 13 13 13 13 13 13 13 12 | 1 |
+| 0.90 | 11 | 11 11 11 11 11 11 11 11 | 0 |
+| 0.95 | 9 | 9 9 9 9 9 9 9 9 | 0 |
+| 1.00 | 10 | 8 8 8 8 8 8 8 8 | 2 |
+| 1.05 | 7 | 6 6 7 6 6 7 6 6 | 1 |
+| 1.10 | 5 | 5 5 5 5 5 5 5 5 | 0 |
+| 1.15 | 4 | 4 4 4 4 4 4 4 4 | 0 |
+| 1.20 | 3 | 3 3 3 3 3 3 3 15 | 12 |
+| 1.23 | 2 | 3 3 3 3 3 2 3 3 | 1 |
+
+DC +0.5% FS, exhaustive optimum and search codes per RC:
+
+| RC | optimum | search codes | error |
+|---|---|---|---|
+| 0.80 | 15 | 15 15 15 15 15 15 15 15 | 0 |
+| 0.85 | 13 | 13 13 13 13 13 13 13 13 | 0 |
+| 0.90 | 14 | 11 11 11 11 11 11 11 11 | 3 |
+| 0.95 | 9 | 9 9 9 9 9 9 9 9 | 0 |
+| 1.00 | 9 | 8 8 8 8 8 8 8 8 | 1 |
+| 1.05 | 6 | 6 6 6 6 6 6 6 7 | 1 |
+| 1.10 | 5 | 5 5 5 5 5 15 5 5 | 10 |
+| 1.15 | 4 | 4 4 4 4 4 4 4 4 | 0 |
+| 1.20 | 3 | 3 3 3 3 3 3 3 3 | 0 |
+| 1.23 | 2 | 3 3 3 3 3 3 2 3 | 1 |
+
+DC -0.5% FS, exhaustive optimum and search codes per RC:
+
+| RC | optimum | search codes | error |
+|---|---|---|---|
+| 0.80 | 15 | 15 14 14 14 14 14 14 15 | 1 |
+| 0.85 | 13 | 12 12 12 12 13 13 12 12 | 1 |
+| 0.90 | 11 | 11 11 11 11 11 11 11 11 | 0 |
+| 0.95 | 9 | 9 9 9 9 9 9 9 9 | 0 |
+| 1.00 | 8 | 8 8 8 8 8 8 8 8 | 0 |
+| 1.05 | 6 | 6 6 6 6 6 6 6 6 | 0 |
+| 1.10 | 5 | 5 5 5 5 5 5 5 5 | 0 |
+| 1.15 | 4 | 4 4 4 4 4 4 4 4 | 0 |
+| 1.20 | 3 | 3 3 3 3 3 3 3 3 | 0 |
+| 1.23 | 2 | 2 3 2 2 3 2 2 2 | 1 |
+
+supply 1.32 V, exhaustive optimum and search codes per RC:
+
+| RC | optimum | search codes | error |
+|---|---|---|---|
+| 0.80 | 15 | 15 15 15 14 15 15 15 15 | 1 |
+| 0.85 | 13 | 12 13 13 13 12 13 13 13 | 1 |
+| 0.90 | 11 | 11 11 11 11 11 11 11 11 | 0 |
+| 0.95 | 9 | 9 9 9 9 9 9 9 9 | 0 |
+| 1.00 | 8 | 8 8 8 8 8 8 8 8 | 0 |
+| 1.05 | 6 | 6 6 6 6 6 6 6 7 | 1 |
+| 1.10 | 5 | 5 5 5 5 5 5 5 5 | 0 |
+| 1.15 | 4 | 4 4 4 4 4 4 4 4 | 0 |
+| 1.20 | 3 | 3 3 3 3 3 3 3 3 | 0 |
+| 1.23 | 2 | 3 2 3 3 2 3 3 3 | 1 |
+
+no edge asymmetry, exhaustive optimum and search codes per RC:
+
+| RC | optimum | search codes | error |
+|---|---|---|---|
+| 0.80 | 15 | 15 15 15 15 15 15 15 15 | 0 |
+| 0.85 | 13 | 13 13 13 13 13 13 13 13 | 0 |
+| 0.90 | 12 | 11 11 11 11 11 11 11 11 | 1 |
+| 0.95 | 9 | 9 9 9 9 9 9 9 9 | 0 |
+| 1.00 | 8 | 8 8 8 8 8 8 8 8 | 0 |
+| 1.05 | 6 | 6 6 6 6 6 6 6 6 | 0 |
+| 1.10 | 5 | 5 5 5 5 5 5 5 5 | 0 |
+| 1.15 | 4 | 4 4 4 4 4 4 4 4 | 0 |
+| 1.20 | 3 | 3 3 3 3 3 3 3 3 | 0 |
+| 1.23 | 2 | 3 3 3 3 3 3 2 3 | 1 |
+
+ELD 2.4%, DC -0.5% FS, exhaustive optimum and search codes per RC:
+
+| RC | optimum | search codes | error |
+|---|---|---|---|
+| 0.80 | 14 | 14 14 14 14 14 14 14 14 | 0 |
+| 0.85 | 12 | 12 12 12 12 12 12 12 12 | 0 |
+| 0.90 | 10 | 10 10 10 10 10 10 10 10 | 0 |
+| 0.95 | 8 | 8 8 8 8 8 8 8 8 | 0 |
+| 1.00 | 7 | 7 7 7 7 7 7 7 7 | 0 |
+| 1.05 | 7 | 6 6 6 6 6 6 6 6 | 1 |
+| 1.10 | 4 | 4 4 4 5 4 4 4 4 | 1 |
+| 1.15 | 3 | 3 3 3 3 3 3 3 3 | 0 |
+| 1.20 | 2 | 2 2 2 2 2 2 2 2 | 0 |
+| 1.23 | 2 | 2 2 2 2 2 2 2 2 | 0 |
+
+ELD 10%, DC +0.5% FS, exhaustive optimum and search codes per RC:
+
+| RC | optimum | search codes | error |
+|---|---|---|---|
+| 0.80 | 15 | 15 15 15 15 15 15 15 15 | 0 |
+| 0.85 | 13 | 13 13 13 13 13 13 13 13 | 0 |
+| 0.90 | 14 | 11 11 11 11 11 11 11 11 | 3 |
+| 0.95 | 9 | 10 9 9 10 9 9 9 9 | 1 |
+| 1.00 | 8 | 8 8 8 11 8 8 8 8 | 3 |
+| 1.05 | 7 | 6 6 7 7 6 7 7 7 | 1 |
+| 1.10 | 5 | 6 5 5 6 5 5 5 5 | 1 |
+| 1.15 | 4 | 4 4 4 4 4 4 4 4 | 0 |
+| 1.20 | 3 | 3 3 3 3 3 3 3 3 | 0 |
+| 1.23 | 3 | 3 3 3 3 2 3 3 3 | 1 |
+
+The search misses the exhaustive optimum by up to 12 codes (cases and RC values in table e). The least SNDR at a chosen code is 71.1 dB.
+The largest v1 peak of the tone at a chosen code is 0.524 V against OTA1's 0.70 V at 1.08 V.
+
+## f) R and C moved apart
+
+The input resistors, the DAC reference resistor, the limit's threshold resistors and the resonator resistor are
+rppd of one width, so they move together, while the array and the second integrator's capacitors are cap_cmim.
+The same seeds are used in every row, so equal RC must give the same codes.
 
 | R factor | C factor | RC | code of alpha 1 | search codes |
 |---|---|---|---|---|
-| 0.90 | 1.00 | 0.90 | 10 | 9 9 9 9 9 9 9 9 |
-| 1.00 | 0.90 | 0.90 | 10 | 9 9 9 9 9 9 9 9 |
-| 1.10 | 1.00 | 1.10 | 4 | 3 3 3 3 3 3 3 3 |
-| 1.00 | 1.10 | 1.10 | 4 | 3 3 3 3 3 3 3 3 |
+| 0.90 | 1.00 | 0.90 | 10 | 11 11 11 11 11 11 11 11 |
+| 1.00 | 0.90 | 0.90 | 10 | 11 11 11 11 11 11 11 11 |
+| 1.10 | 1.00 | 1.10 | 4 | 5 5 5 5 5 5 5 5 |
+| 1.00 | 1.10 | 1.10 | 4 | 5 5 5 5 5 5 5 5 |
 
-## e) Chosen design
+## g) Chosen design
 
 | item | value |
 |---|---|
@@ -206,22 +337,26 @@ every row, so equal RC must give the same codes.
 | b1 k1 : b2 k1 k2 | 2.50 : 1 |
 | g = T/(Rg,eq C(7)) | 0.00463 |
 | NTF zeros at alpha 1, 0.8, 1.25 | 11.50, 10.29, 12.86 kHz |
-| c2 = Cc2/Ci (search only) | -0.0487 (shift -0.70) |
+| c2 | none |
+| v1 limit, calibration mode only | 0.4952 V differential (1.238 Idac R) |
+| OTA1 range in the model | vdd - 0.38 V differential (0.70 V at 1.08 V, 0.94 V at 1.32 V) |
 | ELD allowance | 8% of T |
+| DAC edge asymmetry | 0.3 fC on the rising edge, 1.92e-04 of Idac T |
 | calibration input | 0.03125 FS (3.1% FS, Idac/32 per side) |
 | measure filter | sinc3 by 16, 32-tap FIR by 4 (40 kHz out) |
 | measure response | 0.01 dB at 0 kHz, -0.01 dB at 5 kHz, 0.01 dB at 10 kHz, 0.00 dB at 15 kHz, -0.36 dB at 20 kHz, -46.54 dB at 32 kHz, -63.15 dB at 40 kHz, -307.81 dB at 80 kHz |
-| record | 262144 periods (4096 decimated samples) |
-| rise threshold | 25% above the previous P |
+| search record | 65536 periods (1024 decimated samples), a second one to confirm a rise |
+| rise threshold | 15% above the mean P of the two codes above, confirmed on a second record |
+| code returned | 2 above the first confirmed rise |
+| search dither | 95 uV rms white in the band at the input, calibration mode only |
 | discard | 13 decimated samples after every code change and after reset, decimator cleared |
-| OTA1 clip in the model | 0.7 V differential |
 | thermal noise | 30 uV rms in the band, 3.00e-04 FS per period |
-| v1, v2 peak, -6 dBFS tone, alpha 1 | 0.516 V, 0.196 V |
-| v1, v2 peak, 0.9 FS tone, alpha 1 | 0.515 V, 0.492 V |
-| v1, v2 peak, calibration input, alpha 1 | 0.669 V, 0.188 V |
+| v1, v2 peak, -6 dBFS tone, alpha 1 | 0.520 V, 0.194 V |
+| v1, v2 peak, 0.9 FS tone, alpha 1 | 0.516 V, 0.496 V |
+| v1, v2 peak, calibration input, alpha 1 | 0.495 V, 0.083 V |
 | Rg,eq; divider; Rg | 8.73 MOhm; 20:1; 418 kOhm |
 | Rg path noise power, share of the input resistors' | 22.9% |
 
 FIR taps (after the sinc3, unit gain at DC): 0.001859, 0.003897, 0.002832, -0.003476, -0.011277, -0.011404, 0.002187, 0.022248, 0.028738, 0.005346, -0.039210, -0.066672, -0.032960, 0.073850, 0.213200, 0.311566, 0.311566, 0.213200, 0.073850, -0.032960, -0.066672, -0.039210, 0.005346, 0.028738, 0.022248, 0.002187, -0.011404, -0.011277, -0.003476, 0.002832, 0.003897, 0.001859
 
-Run time 372 s on one core.
+Run time 1757 s on 2 cores.
