@@ -94,7 +94,8 @@ samples.
 
 Every row is met at fast_hot_low and fast_passives_slow. At slow_passives_fast the DAC's supply
 sensitivity (a stretch row) is missed, and so is the locked PSRR row, whose bench was run there as well.
-The limit bench stops there before its figure. Both are described below and listed in the pending list.
+The limit bench first stopped there before its figure, because of its deck; it is mended and met. Each
+case is described below.
 
 fast_hot_low
 ~~~~~~~~~~~~
@@ -420,9 +421,9 @@ slow_passives_fast
    * - limit
      - v1 limit
      - ``limit_level``
-     - none
+     - 1.2336 (after the deck's mend)
      - at least 1.2009, at most 1.2751
-     - run failed
+     - met
 
 fast_passives_slow
 ~~~~~~~~~~~~~~~~~~
@@ -652,18 +653,17 @@ The locked PSRR row (at least 50 dB) is not in the crossing list, but it rests o
 At slow_cold the same row's worst of 16 samples is 55.0 dB, so this crossing, not slow_cold, is the PSRR
 row's worst case.
 
-Both rows are pending (``crossings-dac-slow_passives_fast`` and ``crossings-psrr-slow_passives_fast``)
-until the reference's mirror has more headroom at this corner.
+Both are pending, under ``crossing-reference-headroom``, until the reference's mirror has more headroom
+at this corner.
 
 v1 limit at slow_passives_fast
 ------------------------------
 
-The limit bench gives no figure at this corner. Its two settling transients (100 us in each bit state)
-run, but the ramp transient that follows them stops in its operating point ("Transient op failed,
-timestep too small", trouble at the reference's pnpMPA ``xq1``, with the limit's nodes at NaN). The same
-ramp runs from a ``reset`` (a steered full scale of 7.51 uA each way), and it stops again when the
-settling transient comes first without a ``reset``, both on the bench's own deck at this corner. The stop
-is therefore the deck's, not the circuit's, but the limit's level at this corner is not measured until the
-deck resets before its ramp and the bench is run again with::
+The limit bench first gave no figure at this corner. Its two settling transients (100 us in each bit
+state) ran, but the ramp transient that followed them stopped in its operating point ("Transient op
+failed, timestep too small", trouble at the reference's pnpMPA ``xq1``, with the limit's nodes at NaN).
+The same ramp ran from a ``reset``, so the stop was the deck's, not the circuit's. The deck now resets
+before its ramp, and the rerun gives a level of 0.4977 V over an Idac R of 0.4035 V, 1.2336, which meets
+the row::
 
    signoff sim crossings/crossings.toml limit --corner slow_passives_fast
