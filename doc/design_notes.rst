@@ -96,13 +96,15 @@ False latch flips at reltol 1e-3, and stops at the extreme corners
         - 0.0005
       * - Gear, reltol 3e-4 (half TMAX)
         - 2 ns
-        - HALF_CPU
-        - HALF_EDGES
-        - HALF_ZERO
-        - HALF_PLUS
-        - HALF_MINUS
-        - HALF_DIFF
+        - about 10
+        - 0
+        - -0.0005
+        - +0.4922
+        - -0.4922
+        - 0.0000
 
+   The half-TMAX rerun ran later, on the circuit as it now stands (no c2 in the second integrator, the v1
+   limit placed and off, the reference's larger compensation), and gave the reference's densities exactly.
    The reference's CPU time is read from the process while it ran, because its summary line stopped at a
    repeated time point in its record (the reader now keeps the last of such points). At slow_cold and
    fast_hot the zero input ran for 16 and 48 periods with each candidate set. Every run finished, with no
