@@ -5,7 +5,9 @@ It is a hybrid continuous-time/discrete-time, second-order, single-bit, feedforw
 clocked at 2.56 MHz (OSR 64 over a 20 kHz band). Its first integrator is active-RC with a 4-bit capacitor
 array, and a search at start-up trims the integrator's RC time constant, which spreads by -20 to +23% over
 process and temperature. The technique follows A Mixed CT/DT ΣΔ ADC with Capacitor Digital
-Self-Calibration for RC Spread Compensation (Acta Electronica Sinica, 2011), section 3.2.
+Self-Calibration for RC Spread Compensation (Acta Electronica Sinica, 2011), section 3.2. The search ends
+where the first integrator's swing meets a v1 limit that acts in calibration mode only and whose level is
+set by the reference, so the edge tracks the DAC full scale and not the supply.
 
 The IP runs from one 1.2 V supply (1.08 to 1.32 V) from -40 to 105 C. The input is differential, 0.8 V peak
 full scale, around a 0.6 V common mode.
@@ -14,10 +16,11 @@ full scale, around a 0.6 V common mode.
  inp ─R/2─┬─R/2─┐                                  ┌── b1 ──┐
           ○ cal │  ┌─────────────┐ v1  ┌────────────┐ v2    ▼
  inn ─R/2─┬─R/2─┼──┤ OTA1 + array├──┬─►│ SC integr. ├──┴─ b2 ─►(passive sum)─► StrongARM ─► SR latch ─► bit
-          ○ cal │  │ (active RC) │  │  │ OTA2, c2   │                                           │
-                │  └──────▲──────┘  │  └─────┬──────┘                                           │
-                │         │◄── Rg ──┼── 1/20 ┘ (resonator)                                      │
-                └─────────┴──────── 1-bit current-steering DAC, Idac/32 calibration cell ◄──────┘
+          ○ cal │  │ (active RC) │  │  │ OTA2       │                                           │
+                │  └──▲───▲──────┘  │  └─────┬──────┘                                           │
+                │     │   │◄── Rg ──┼── 1/20 ┘ (resonator)                                      │
+                │     │   └── v1 limit (calibration mode only, level from the reference) ◄──┤   │
+                └─────┴──────────── 1-bit current-steering DAC, Idac/32 calibration cell ◄──────┘
  clk ─► clock generator: phi1, early phi1e, phi2, comparator clock
  bias: beta multiplier with start-up ─► every block;  reference: bandgap core, Idac = Vref/Rdac
  bit ─► decimator ─► noise estimator ─► search ─► code[3:0] ─► array   (not built yet)
@@ -25,32 +28,45 @@ full scale, around a 0.6 V common mode.
 
 ## Results
 
-The table below is the `spec/table.md` that `signoff run signoff/sadrctrim.toml` wrote in a CI run of this
-version (`bash .ci/run` in a clean clone, 29 minutes on 8 cores). "Where" names the corner (and code or
-mismatch sample) of the worst figure. Every transistor figure comes from the schematic netlists, since no
-layout is drawn yet, and the model and logic rows are not built yet. Rows that are not met are on
-`signoff/pending` with their reasons.
+The table below is the `spec/table.md` that `signoff run` wrote for each configuration in the CI run of
+this version (`bash .ci/run` in a clean clone, 74 minutes on 8 cores). "Where" names the corner (and code or
+mismatch sample) of the worst figure. The first integrator is drawn, and its own configuration
+(`signoff/integrator1.toml`, kind analog) judges its phase margin on the extracted netlist with DRC and
+LVS. The models configuration (`signoff/sadrctrim.toml`) still simulates every block from its schematic,
+the first integrator included; its switch to the extracted netlist is on the pending list. The model and
+logic rows are not built yet. Rows that are not met are on `signoff/pending` with their reasons.
+
+The drawn first integrator (`signoff/integrator1.toml`, SIGNOFF PASS, DRC clean and LVS matched):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transistors: zero-input density before any trim, sinc2-weighted over 128 bits after settling | at least -0.01, at most 0.01 |  | FS |  |  |  | not measured |
-| Transistors: sum of the +0.5 FS and -0.5 FS densities | at least -0.01, at most 0.01 |  | FS |  |  |  | not measured |
-| Transistors: gain error from the +0.5 FS and -0.5 FS densities (reported) | no limit |  | % |  |  |  | not measured (stretch) |
-| Transistors: power from the supply | at most 0.5 | 0.26883 | mW | typical | 0.26883 | 0.26883 | met on the schematic |
-| Transistors: zero-input density after a 1.25 FS overload of 64 clock periods | at least -0.01, at most 0.01 | -0.015137 | FS | typical | -0.015137 | -0.015137 | missed on the schematic |
+| Extracted first integrator: differential loop phase margin, both end codes | at least 55 | 56.826 | deg | fast_hot code=15 | 56.826 | 76.831 | met |
+
+The models configuration (`signoff/sadrctrim.toml`). That CI run ended SIGNOFF FAIL for one reason: the
+pending list still held the two stretch rows psrr_stretch and model_peak_sndr, which gate nothing, so
+signoff asked for their removal. They are removed, and every other failing item of that run is on the
+pending list, so the same run now reads SIGNOFF OPEN.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Transistors: zero-input density before any trim, sinc2-weighted over 128 bits after settling | at least -0.01, at most 0.01 | 0.001465 | FS | fast_hot | -0.000488 | 0.001465 | met on the schematic |
+| Transistors: sum of the +0.5 FS and -0.5 FS densities | at least -0.01, at most 0.01 | 0.002441 | FS | fast_hot | -0.000488 | 0.002441 | met on the schematic |
+| Transistors: gain error from the +0.5 FS and -0.5 FS densities (reported) | no limit | -1.5137 | % | typical | -1.6602 | -1.0254 | measured on the schematic (stretch) |
+| Transistors: power from the supply | at most 0.5 | 0.26861 | mW | typical | 0.26861 | 0.26861 | met on the schematic |
+| Transistors: zero-input density after a 1.25 FS overload of 64 clock periods | at least -0.01, at most 0.01 | 0 | FS | typical | 0 | 0 | met on the schematic |
 | First integrator: OTA DC gain in its loop, both end codes | at least 60 | 71.006 | dB | fast_hot code=0 | 71.006 | 83.711 | met on the schematic |
 | First integrator: differential loop phase margin, both end codes | at least 55 | 59.208 | deg | fast_hot code=15 | 59.208 | 80.312 | met on the schematic |
 | First integrator: common-mode feedback loop phase margin, both end codes | at least 45 | 63.173 | deg | fast_hot code=15 | 63.173 | 65.147 | met on the schematic |
-| First integrator with DAC: least differential PSRR from 10 Hz to 20 kHz | at least 50 | 55.017 | dB | slow_cold sample 3 | 55.017 | 60.933 | met on the schematic |
-| First integrator with DAC: least differential PSRR from 10 Hz to 20 kHz (stretch) | at least 60 | 55.017 | dB | slow_cold sample 3 | 55.017 | 60.933 | missed on the schematic (stretch) |
+| First integrator with DAC: least differential PSRR from 10 Hz to 20 kHz | at least 50 | 55.001 | dB | slow_cold sample 14 | 55.001 | 60.686 | met on the schematic |
+| First integrator with DAC: least differential PSRR from 10 Hz to 20 kHz (stretch) | at least 60 | 55.001 | dB | slow_cold sample 14 | 55.001 | 60.686 | missed on the schematic (stretch) |
 | Array: time constant rises with every code step (1 when true) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
 | Array: least time-constant step | at least 2 | 2.7599 | % | typical | 2.7599 | 2.7599 | met on the schematic |
 | Array: largest time-constant step | at most 5 | 4.4951 | % | typical | 4.4951 | 4.4951 | met on the schematic |
 | Array: time constant at code 0 below that at code 8 | at least 22 | 26.453 | % | typical | 26.453 | 26.453 | met on the schematic |
 | Array: time constant at code 15 above that at code 8 | at least 22 | 23.152 | % | typical | 23.152 | 23.152 | met on the schematic |
-| Second integrator: differential loop phase margin in the integrating phase | at least 55 | 76.365 | deg | slow_cold | 76.365 | 110.17 | met on the schematic |
-| Second integrator: common-mode feedback loop phase margin | at least 45 | 99.06 | deg | fast_hot | 99.06 | 112.02 | met on the schematic |
-| Bias: time from the supply reaching 90% to every bias current within 5% of its final value | at most 20 | 1.9199 | us | slow_cold | 0.99179 | 1.9199 | met on the schematic |
+| Second integrator: differential loop phase margin in the integrating phase | at least 55 | 76.367 | deg | slow_cold | 76.367 | 109.16 | met on the schematic |
+| Second integrator: common-mode feedback loop phase margin | at least 45 | 75.454 | deg | typical | 75.454 | 110.78 | met on the schematic |
+| Bias: time from the supply reaching 90% to every bias current within 5% of its final value | at most 20 | 1.2294 | us | slow_cold | 0.48572 | 1.2294 | met on the schematic |
 | Model after calibration: SNDR for a -6 dBFS 1 kHz tone, thermal noise from .noise (an estimate) | at least 70 |  | dB |  |  |  | not measured |
 | Model after calibration: peak SNDR (stretch) | at least 76 |  | dB |  |  |  | not measured (stretch) |
 | Calibration logic on the model: chosen code against the exhaustive optimum | at most 1 |  | codes |  |  |  | not measured |
@@ -60,53 +76,84 @@ layout is drawn yet, and the model and logic rows are not built yet. Rows that a
 | Logic: worst setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Logic: worst hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Logic: routing and design-rule violations after the flow | at most 0 |  |  |  |  |  | not measured |
-| Transistors: density in calibration mode under a full-scale DC input, 1/32 FS within 1% FS | at least 0.02125, at most 0.04125 |  | FS |  |  |  | not measured |
+| Transistors: density in calibration mode under a full-scale DC input, 1/32 FS within 1% FS | at least 0.02125, at most 0.04125 | 0.034668 | FS | fast_hot | 0.029785 | 0.034668 | met on the schematic |
 | First integrator: input-to-output gain in normal operation over that in calibration mode, least from 10 Hz to 20 kHz | at least 90 | 102.12 | dB | slow_cold | 102.12 | 111.15 | met on the schematic |
+| Transistors: bit edges outside the 30 ns decision window in the four density runs | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
+| Transistors: bit edges outside the 30 ns decision window in the overload run | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
+| Transistors: density change between the windows that start 0 and 16 periods after start-up, worst input | at most 0.002 | 0.000488 | FS | typical | 0.000488 | 0.000488 | met on the schematic |
+| Clock generator: comparator clock falls before the early phase 1 rises | at least 3 | 6.504 | ns | fast_hot | 6.504 | 7.667 | met on the schematic |
+| Comparator with summer: wrong decisions over 64 periods of +-1 mV at v1, held and alternating | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
+| Comparator with summer: bit edges outside the 30 ns decision window over 64 periods | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
+| Comparator with summer: comparator clock rise to the latched bit edge, worst period | at most 10 | 3.0201 | ns | slow_cold | 0.5773 | 3.0201 | met on the schematic |
 | DAC: Idac times the input resistance, 0.4 V within 3% | at least 0.388, at most 0.412 | 0.39822 | V | fast_hot | 0.39822 | 0.40055 | met on the schematic (stretch) |
-| DAC: supply sensitivity of the DAC current up to 20 kHz, worse bit state | at most 0.3 | 0.2165 | %/V | slow_cold | 0.13795 | 0.2165 | met on the schematic (stretch) |
-| Sampling instant to DAC switching through the summer, comparator and latch | at most 30 | 12.861 | ns | slow_cold | 9.339 | 12.861 | met on the schematic (stretch) |
+| DAC: supply sensitivity of the DAC current up to 20 kHz, worse bit state | at most 0.3 | 0.22154 | %/V | slow_cold | 0.1395 | 0.22154 | met on the schematic (stretch) |
+| Sampling instant to DAC switching through the summer, comparator and latch | at most 30 | 13.197 | ns | slow_cold | 9.695 | 13.197 | met on the schematic (stretch) |
 | Resonator zero frequency times the square root of the input RC product | at least 11, at most 11.8 | 11.377 | Hz s^0.5 | typical | 11.377 | 11.381 | met on the schematic (stretch) |
-| Clock generator: phase 1 falls after the early bottom-plate phase (positive when in order) | at least 0 | 0.722 | ns | fast_hot | 0.722 | 1.0997 | met on the schematic (stretch) |
-| Clock generator: least non-overlap gap between the phases | at least 3 | 6.1963 | ns | fast_hot | 6.1963 | 6.992 | met on the schematic (stretch) |
+| Clock generator: phase 1 falls after the early bottom-plate phase (positive when in order) | at least 0 | 0.722 | ns | fast_hot | 0.722 | 1.0998 | met on the schematic (stretch) |
+| Clock generator: least non-overlap gap between the phases | at least 3 | 6.1977 | ns | fast_hot | 6.1977 | 6.9946 | met on the schematic (stretch) |
 | Calibration switches (midpoint and calibration resistor): on-resistance at 0.6 V | at most 1100 | 857.75 | Ohm | slow_cold | 219.21 | 857.75 | met on the schematic (stretch) |
 | Calibration switches (midpoint and calibration resistor): largest on-resistance from 0 to vdd | at most 2000 | 929.3 | Ohm | slow_cold | 300.52 | 929.3 | met on the schematic (stretch) |
 | Calibration switches (midpoint and calibration resistor): off leakage at 0.6 V with 0.4 V across it | at most 5 | 2.1113 | nA | fast_hot | 0.0022873 | 2.1113 | met on the schematic (stretch) |
+| Bias: phase margin of the diode and beta-multiplier loops | at least 45 | 103.16 | deg | fast_hot | 103.16 | 104.14 | met on the schematic |
+| Reference: phase margin of the error amplifier loop | at least 45 | 56.093 | deg | slow_cold | 56.093 | 59.221 | met on the schematic |
+| Reference: phase margin of the output mirror's diode and regulated cascode loops | at least 45 | 71.612 | deg | slow_cold | 71.612 | 73.966 | met on the schematic |
+| DAC: phase margin of the diode and regulated cascode loops, both bit states and the calibration cell on | at least 45 | 66.138 | deg | fast_hot | 66.138 | 69.545 | met on the schematic |
+| Search-edge limit, off: change of the first integrator's input transfer at 10 Hz | at least -0.01, at most 0.01 | -0.0001311 | dB | fast_hot | -0.0001311 | 2.8858e-07 | met on the schematic (stretch) |
+| Search-edge limit, off: most it takes from a 50 dB PSRR through its supply current | at most 0.1 | 0.087205 | dB | typical | 0.057779 | 0.087205 | met on the schematic (stretch) |
+| Search-edge limit, off: leakage into each virtual ground | at most 20 | 10.463 | nA | fast_hot | 0.15679 | 10.463 | met on the schematic (stretch) |
+| First integrator with DAC: input-referred offset with the bit balanced, mismatch on | at least -0.005, at most 0.005 | -0.0023307 | FS | fast_hot sample 9 | -0.0023307 | 0.0017609 | met on the schematic |
+| Search-edge limit: level over Idac times R, within 3% of its typical 1.2380 (the limits are 0.97 and 1.03 times that figure) | at least 1.2009, at most 1.2751 | 1.246 |  | fast_hot | 1.2336 | 1.246 | met on the schematic |
 
-The transistor run of the whole modulator at typical (`make run`, which is `signoff sim
-signoff/sadrctrim.toml density --corner typical`) gave these sinc2 densities over 128 bits after 16
-start-up and 64 settling periods, with the code forced to 7:
+The whole modulator runs on transistors with the code forced to 7, 16 start-up periods, 16 settling
+periods and 128 measured ones. The density bench of the same CI run gave these sinc2 densities:
 
-| input | density (FS) |
-|---|---|
-| zero | -0.0254 |
-| +0.5 FS | +0.5073 |
-| -0.5 FS | -0.5522 |
-| calibration mode, +1 FS at the input | +0.0386 (1/32 = 0.0313 expected) |
+| input | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| zero | 0.0000 | -0.0005 | +0.0015 |
+| +0.5 FS | +0.4922 | +0.4917 | +0.4961 |
+| -0.5 FS | -0.4927 | -0.4917 | -0.4937 |
+| calibration mode, +1 FS at the input (1/32 = 0.0313 expected) | +0.0317 | +0.0298 | +0.0347 |
+| power (mW) | 0.269 | 0.168 | 0.440 |
+| CPU seconds per clock period | 8.97 | 8.85 | 8.92 |
 
-It took 4.0 s per clock period with the four runs in parallel on an otherwise idle machine, and 7.7 s per
-period inside the CI run, where the three corners share the cores. The zero-input and symmetry figures miss
-their 1% FS limits at typical, and at slow_cold and fast_hot these transients stop at a clock edge with
-"timestep too small", so they give no figure. Both are open and listed on the pending list.
+No bit edge fell outside the 30 ns decision window after a sampling instant in any of these runs. The
+transient options (Gear, reltol 3e-4, TMAX 4 ns) and the settling come from the accuracy study in the
+design notes, which compares option sets with a reltol 1e-5 reference.
+
+The CI run took 74 minutes on 8 cores (4,446 s, while the accuracy study's half-TMAX rerun shared the
+machine for its first 45 minutes) and 26,500 CPU seconds (7.4 CPU-hours) in its ngspice runs. That is
+over both aims, 45 minutes and 3.5 CPU-hours. The whole-modulator transients take 19,300 CPU seconds of it
+(density 16,960 s, overload 2,300 s), because a period costs about 9 CPU seconds at the accurate options
+when the cores are shared. On a machine with two cores CI would need about four hours, past its
+120-minute limit. The CPU sum is printed by `.ci/run` after every run.
 
 ## Set-up and use
 
-The project needs the machine's IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Python 3 with NumPy,
-and `signoff`, the sign-off command installed on the machine (read `signoff help`). Only a last line of
-`SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is on the
-pending list `signoff/pending`, which says why.
+The project needs the machine's IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, KLayout with
+its Python module (`$PYTHON_EXE`), Python 3 with NumPy, and `signoff`, the sign-off command installed on the
+machine (read `signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off.
+`SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which says why.
 
 Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
 | `make run` | installs the test tools, builds the netlists from the schematics and runs the modulator on transistors at typical, printing its three densities |
-| `make test` | installs the test tools, runs the unit tests and then `signoff run signoff/sadrctrim.toml` whole |
+| `make test` | installs the test tools, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` |
 
-`make loop` reruns the loop design script (about six minutes), which rewrites `loop/tables.md` and
-`loop/ratios.toml`. CI runs `.ci/run`, which builds everything from source, runs `make test`, prints the
-time of each bench and prints `signoff/pending`.
+These targets run outside CI:
 
-## Loop design
+| command | what it does |
+|---|---|
+| `make layout` | draws the first integrator with Magic (`layout/integrator1.tcl`) into `build/layout/` |
+| `make loop` | reruns the loop design script (about 30 minutes on two cores), which rewrites `loop/tables.md` and `loop/ratios.toml` |
+| `make accuracy` | reruns the accuracy study of the transient options at the three corners |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges (record in `doc/crossings.rst`) |
+
+CI runs `.ci/run`, which builds everything from source, runs `make test` while it records the CPU time of
+every ngspice run, prints the wall and CPU time of each bench with their sum, and prints `signoff/pending`.
+
+## Loop design and search edge
 
 `loop/loop.py` designs the loop with a behavioural model and writes its tables to `loop/tables.md` and the
 ratios that the circuit uses to `loop/ratios.toml`. The figures in this section come from its last run
@@ -114,19 +161,34 @@ ratios that the circuit uses to `loop/ratios.toml`. The figures in this section 
 b2/b1 = 2.33 and resonator zeros at 11.5 kHz (a 1/20 rppd divider at v2 and Rg = 418 kOhm, 8.7 MOhm in all).
 The -6 dBFS tone reaches about 73 dB of SQNR, with 8% of T allowed for excess loop delay.
 
-The calibration measure is a sinc3 decimator by 16 followed by a 32-tap FIR by 4, flat within 0.01 dB to
-15 kHz and -0.36 dB at 20 kHz. A record is 262,144 periods, 13 decimated samples are discarded after every
-code change, and the search stops at a rise of 25%. During the search only, a c2 capacitor of 0.0487 of Ci
-feeds the bit into the second integrator with the bit's own sign. It raises the first integrator's swing in
-the search above that of a full-scale tone, so that the clipping of OTA1 ends the search just above the RC
-product that is nominal.
+A single-bit loop sees its RC product only through the resonator zeros, which move the in-band noise by
+less than the scatter of a record, so no flat noise measure has a resolvable minimum. The search therefore
+runs the plain feedforward loop (there is no c2) and ends where v1 meets a limit. The limit cell copies the
+DAC's current sources and pushes Idac through rppd drawn like the input resistors, so its level is
+1.238 Idac R (0.495 V at typical) and follows the reference. It acts in calibration mode only. In the CI run the
+limit bench gives 1.2336 to 1.2460 over the three corners, inside ±3% of the typical figure.
 
-The contrast criterion of the plan is not met. No loop of this form gives codes two steps from the
-minimum that differ by more than three times the scatter of the measure: the best design gives a contrast of
-0.1 to 1.9 (loop tables, table c). A single-bit loop of this form sees its RC product only through the
-resonator zeros and the c2 path, and both move the in-band noise by less than the 3 to 5% scatter of a
-0.1 s record. In the behavioural model the search still lands within two codes of the exhaustive optimum at every RC
-for most seeds (single seeds stop at codes 7 and 11), with 71.5 to 72.3 dB at -6 dBFS. The attempts are recorded in `loop/attempts.md`.
+The calibration measure is a sinc3 decimator by 16 followed by a 32-tap FIR by 4, flat within 0.01 dB to
+15 kHz and -0.36 dB at 20 kHz. The search starts at code 15, records 65,536 periods per code, discards 13
+decimated samples after every code change, and takes a rise of 15% over the mean of the two codes above,
+confirmed on a second record. It returns the code two above the rise. A dither of 95 uV rms in the band is
+added during the search to break up the idle patterns of the small DC input, and no circuit provides it
+yet. Over RC 0.80 to 1.23 with eight seeds, the search stays within one code of the exhaustive optimum at
+43 of 44 RC values in the nominal case and in five of eight other cases (loop delay 2.4% and 10% of T,
+±0.5% FS of calibration DC, 1.32 V, no edge asymmetry). The worst cases miss by up to 12 codes, where a
+single seed stops on a confirmed rise near code 15. The calibration row therefore stays on the pending list,
+and the attempts are recorded in `loop/attempts.md`.
+
+## Layout
+
+![First integrator layout](doc/integrator1_layout.png)
+
+`layout/integrator1.tcl` draws the first integrator with the kit's device generators in Magic: OTA1 with its
+input pair cross-coupled (ABBA) between dummies, the split input resistors and the resonator network
+interleaved between the two legs with dummies at the row ends, and the two arrays as one common-centroid
+8 by 10 matrix inside a ring of dummy units. It is 317 by 903 um. `signoff run signoff/integrator1.toml`
+checks DRC, LVS and the phase margin on the extracted netlist, and a planted fault (two array units wired
+to the wrong bit) must be caught by LVS.
 
 ## Files
 
@@ -134,9 +196,12 @@ for most seeds (single seeds stop at codes 7 and 11), with 71.5 to 72.3 dB at -6
 |---|---|
 | `cells/` | xschem leaf schematics, one block each |
 | `spice/` | hand-written levels above: the first integrator and the modulator |
+| `layout/` | the first integrator's Magic script and its GDS and picture steps |
 | `benches/` | ngspice benches and the modulator's transient bench |
-| `python/sadrctrim/` | measurements: bit density, FFT SNDR, the calibration measure |
+| `python/sadrctrim/` | measurements: bit density, decision-window edges, FFT SNDR, the calibration measure |
 | `loop/` | loop design script, its tables, ratios and attempts |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `study/`, `crossings/` | the accuracy study and the crossing runs, outside CI |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `scripts/` | CPU record and bench times for CI |
 | `tests/` | unit tests, their cases and the planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes, crossing record and the layout picture |
