@@ -44,8 +44,8 @@ The drawn first integrator (`signoff/integrator1.toml`, SIGNOFF PASS, DRC clean 
 
 The models configuration (`signoff/sadrctrim.toml`). That CI run ended SIGNOFF FAIL for one reason: the
 pending list still held the two stretch rows psrr_stretch and model_peak_sndr, which gate nothing, so
-signoff asked for their removal. They are removed, and every other failing item of that run is on the
-pending list, so the same run now reads SIGNOFF OPEN.
+signoff asked for their removal. They are removed. Every other failing item of that run was already on the
+pending list, so the next run is expected to end SIGNOFF OPEN; that run has not been made here.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
