@@ -47,6 +47,5 @@ rdn outn vcm_hold 1
 .control
 tran 50p 28.125u 0 1n uic
 wrdata comparator.txt v(bit) v(phic) v(v1d)
-rusage time
 .endc
 .end

@@ -5,7 +5,6 @@ import argparse
 import os
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -66,7 +65,6 @@ cbit bit 0 20f
 .save v(bit) i(vsup)
 .control
 tran 1n {stop} 0 {tmax} uic
-rusage time
 meas tran supply_a avg i(vsup) from={measure_from} to={stop}
 let power_mw = -supply_a*{vdd}*1e3
 print power_mw
