@@ -204,8 +204,10 @@ variants of the loop script.
    * - 20
      - The calibration isolation bench reached its operating point only through the transient fallback.
      - minor
-     - The floating node is given a defined level in calibration mode.
-     - ``calisolation`` bench.
+     - No node floats. The fallback runs only at slow_cold, its end point is a true DC solution (Newton
+       converges from it with no stepping in both modes), and a 3 ms transient from a slow supply ramp
+       lands within 20 nV of it at every node. The bench's comment says so.
+     - ``calisolation`` bench (row ``calibration_isolation``, 102 dB at worst).
 
 Review of the revised plan
 --------------------------
