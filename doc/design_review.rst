@@ -21,9 +21,9 @@ First review
      - The single-bit loop sees the RC product only through the resonator zeros, so a sinc3-by-64 noise
        measure rises from code 15 on and the search stops at code 15 at every corner.
      - blocks calibration
-     - The loop script chooses a flat in-band measure, a c2 feedback that acts during the search only,
-       the calibration input, the record length, the rise threshold and the settling discard, and states
-       whether the contrast criterion is met.
+     - The loop script chooses a flat in-band measure, the calibration input, the record length, the
+       rise threshold and the settling discard, and states whether the contrast criterion is met. It is
+       not met, so the search now ends at the v1 limit of findings 15 and 21, with no c2.
      - ``make loop`` (table c of the loop tables). The model's calibration row is not built yet.
    * - 2
      - A switched-capacitor resonator follows C and not RC, so its optimum code sits away from the RC
@@ -107,8 +107,8 @@ Second review
      - Series switches at the virtual grounds open during calibration, and a separate 100 kOhm resistor
        from each virtual ground to vcm keeps the integrator's input resistance.
      - ``calisolation`` bench (row ``calibration_isolation``, 102 dB at worst); ``density`` bench,
-       calibration run with a full-scale DC input at every corner (row ``calibration_input``, met at
-       typical, no figure yet at slow_cold and fast_hot).
+       calibration run with a full-scale DC input at every corner (row ``calibration_input``, 0.0298 to
+       0.0347 FS in the CI run).
    * - 2
      - The model has no OTA output limit, so clipping at fast_hot is invisible to the SNDR and search rows.
      - risks SNDR
