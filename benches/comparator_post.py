@@ -9,23 +9,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from modulator import BIT_DELAY, DECISION_WINDOW, PERIOD, SAMPLING_INSTANT  # noqa: E402
 from sadrctrim import measure  # noqa: E402
 
-PERIOD = 390.625e-9
-SAMPLING_INSTANT = 196e-9
-BIT_DELAY = 150e-9
-DECISION_WINDOW = 30e-9
 STARTUP = 8
 PERIODS = 64
-
-
-def crossings(times, values, level, rising):
-    """Times at which values cross level in one direction."""
-    above = values > level
-    index = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return times[index] + fraction * (times[index + 1] - times[index])
 
 
 def main():
@@ -43,8 +33,8 @@ def main():
     wrong = int(np.count_nonzero(bits != np.sign(sampled)))
 
     # decision time from the comparator clock's rise to each bit edge
-    starts = crossings(times, clock, vdd / 2, rising=True)
-    edges = np.sort(np.concatenate([crossings(times, bit, vdd / 2, True), crossings(times, bit, vdd / 2, False)]))
+    starts = measure.crossings(times, clock, vdd / 2, rising=True)
+    edges = measure.crossings(times, bit, vdd / 2)
     edges = edges[edges >= first]
     if edges.size < PERIODS // 4:
         raise SystemExit(f"only {edges.size} bit edges in {PERIODS} periods, the alternating input should give 32")

@@ -8,7 +8,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from sadrctrim import bits_at, decimate, density, edges_outside, read_wrdata, sinc3, sndr_db, variance  # noqa: E402
+from sadrctrim import bits_at, crossings, decimate, density, edges_outside, read_wrdata, sinc3, sndr_db, variance  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 FS = 2.56e6
@@ -261,3 +261,14 @@ def test_edges_need_a_record():
         edges_outside(times, values, 20 * PERIOD, PERIOD, 30e-9, 1.2)
     with raises("window"):
         edges_outside(times, values, 0.0, PERIOD, PERIOD, 1.2)
+
+
+def test_crossings_by_direction():
+    first = 196e-9
+    edges = [first + PERIOD + 12e-9, first + 2 * PERIOD + 20e-9, first + 3 * PERIOD + 5e-9]
+    times, values = bit_wave(edges)
+
+    # starting low, the wave rises, falls and rises
+    assert np.allclose(crossings(times, values, 0.6, rising=True), [edges[0], edges[2]], atol=1e-15)
+    assert np.allclose(crossings(times, values, 0.6, rising=False), [edges[1]], atol=1e-15)
+    assert np.allclose(crossings(times, values, 0.6), edges, atol=1e-15)

@@ -2,6 +2,7 @@
 
 from .measure import (
     bits_at,
+    crossings,
     decimate,
     density,
     edges_outside,
@@ -14,6 +15,7 @@ from .measure import (
 
 __all__ = [
     "bits_at",
+    "crossings",
     "decimate",
     "density",
     "edges_outside",

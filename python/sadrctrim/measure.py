@@ -73,6 +73,17 @@ def bits_at(times, values, t_first, period, count, vdd):
     return np.where(levels > vdd / 2, 1, -1).astype(np.int8)
 
 
+def crossings(times, values, level, rising=None):
+    """Interpolated times at which values cross level: both ways, or only rising (True) or falling (False)."""
+    above = np.asarray(values) > level
+    if rising is None:
+        index = np.flatnonzero(above[1:] != above[:-1])
+    else:
+        index = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
 def edges_outside(times, values, t_first, period, window, vdd):
     """Count crossings of vdd/2 at or after t_first that fall more than window after a period boundary.
 
@@ -88,15 +99,10 @@ def edges_outside(times, values, t_first, period, window, vdd):
     if times[-1] <= t_first:
         raise ValueError(f"record ends at {times[-1]:.4g} s, before the first sampling instant {t_first:.4g} s")
 
-    # interpolate each crossing
-    above = values > vdd / 2
-    index = np.flatnonzero(above[1:] != above[:-1])
-    fraction = (vdd / 2 - values[index]) / (values[index + 1] - values[index])
-    crossings = times[index] + fraction * (times[index + 1] - times[index])
-
     # phase of each edge after its sampling instant
-    crossings = crossings[crossings >= t_first]
-    phase = np.mod(crossings - t_first, period)
+    edges = crossings(times, values, vdd / 2)
+    edges = edges[edges >= t_first]
+    phase = np.mod(edges - t_first, period)
     return int(np.count_nonzero(phase > window))
 
 
