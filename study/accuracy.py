@@ -3,6 +3,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,8 +20,9 @@ CANDIDATES = [
     ("method=gear reltol=3e-4", 2e-9),
 ]
 DC_INPUTS = {"zero": (0.0, 0), "plus": (0.5, 0), "minus": (-0.5, 0)}
-SHORT_PERIODS = 48
 SETTLE_CHOICES = [16, 32, 48, 64]
+LONG_PERIODS = SETTLE_CHOICES[-1] + modulator.TAPS
+SHORT_PERIODS = 48
 
 
 def label(options, tmax):
@@ -39,7 +41,7 @@ def study_set(folder, options, tmax, inputs, periods):
     for name, result in results.items():
         settles = [s for s in SETTLE_CHOICES if s + modulator.TAPS <= periods]
         densities = {s: measure.density(result["bits"], s, modulator.TAPS) for s in settles}
-        rows[name] = {"densities": densities, "edges": result["edges"],
+        rows[name] = {"densities": densities, "edges": result["edges"], "mean": float(result["bits"].mean()),
                       "per_period": result["cpu_s"] / (modulator.STARTUP + periods)}
     return rows
 
@@ -47,7 +49,7 @@ def study_set(folder, options, tmax, inputs, periods):
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     top = Path(os.environ.get("SIGNOFF_DIR", "."))
-    periods = modulator.SETTLE + modulator.TAPS if corner == "typical" else SHORT_PERIODS
+    periods = LONG_PERIODS if corner == "typical" else SHORT_PERIODS
 
     # every set at once, one single-thread run per input
     sets = [REFERENCE] + CANDIDATES if corner == "typical" else CANDIDATES
@@ -55,26 +57,25 @@ def main():
     if chosen:
         sets = [item for item in sets if label(*item) in chosen.split(",")]
     inputs = DC_INPUTS if corner == "typical" else {"zero": DC_INPUTS["zero"]}
-    from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(len(sets)) as pool:
         tables = list(pool.map(lambda item: study_set(top / label(*item), *item, inputs, periods), sets))
 
     # report each set against the reference
-    reference = tables[0] if corner == "typical" else None
+    reference = tables[sets.index(REFERENCE)] if REFERENCE in sets else None
     print(f"corner {corner}, {modulator.STARTUP} + {periods} periods")
-    print("| options | TMAX (ns) | input | CPU s per period | edges outside | density at settle 16/32/48/64 (FS) "
-          "| against reference at 64 (FS) |")
-    print("|---|---|---|---|---|---|---|")
+    print("| options | TMAX (ns) | input | CPU s per period | edges outside | bit mean after start-up "
+          "| density at settle 16/32/48/64 (FS) | against reference at 64 (FS) |")
+    print("|---|---|---|---|---|---|---|---|")
     for (options, tmax), table in zip(sets, tables):
         for name, row in table.items():
             if row is None:
-                print(f"| {options} | {tmax * 1e9:g} | {name} | stopped | | | |")
+                print(f"| {options} | {tmax * 1e9:g} | {name} | stopped | | | | |")
                 continue
             densities = " / ".join(f"{value:+.4f}" for value in row["densities"].values())
             difference = ""
             if reference and reference[name] is not None and 64 in row["densities"]:
                 difference = f"{row['densities'][64] - reference[name]['densities'][64]:+.4f}"
-            print(f"| {options} | {tmax * 1e9:g} | {name} | {row['per_period']:.2f} | {row['edges']} | {densities} "
+            print(f"| {options} | {tmax * 1e9:g} | {name} | {row['per_period']:.2f} | {row['edges']} | {row['mean']:+.4f} | {densities} "
                   f"| {difference} |", flush=True)
 
 
