@@ -68,7 +68,7 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout
 
-layout: build/layout/integrator1.gds build/layout/integrator1.spice
+layout: build/layout/integrator1.gds build/layout/integrator1.spice build/layout/integrator1_reduced.spice
 
 build/layout/integrator1.gds: layout/integrator1.tcl layout/extblock.py
 	mkdir -p build/layout
@@ -83,6 +83,11 @@ build/layout/integrator1.spice: spice/integrator1.spice build/netlist/ota1.spice
 	  for file in $^; do sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' \
 	    -e '/cparasitic/d' -e '/^\.end$$/d' -e '/^\*\*/d' -e '/^\*\.[a-z]*pin/d' $$file; done; \
 	  echo ".end"; } > $@
+
+# extract the drawn block, then merge its fingers and resistor segments for the modulator transients
+build/layout/integrator1_reduced.spice: build/layout/integrator1.gds build/layout/integrator1.spice layout/reduce.py
+	signoff extract signoff/integrator1.toml integrator1
+	python3 layout/reduce.py build/extracted/integrator1.spice $@
 
 # picture of the layout for the documentation
 doc/integrator1_layout.png: build/layout/integrator1.gds layout/picture.py

@@ -1,6 +1,5 @@
 * First integrator time constant against the array code
 
-.include spice/integrator1.spice
 .param code=0
 
 * supply power, vcm and bias
@@ -35,10 +34,16 @@ cloadn v1n 0 0.5p
 rdcp v1n vgp 5meg
 rdcn v1p vgn 5meg
 
+* solve with KLU
+* The default solver took 140 s for each operating point of the extracted first integrator, KLU 4 s.
+* The deck runs no .noise, which KLU breaks.
+.option klu
+
 .control
 * settle the fallback operating point
 * When Newton and stepping fail (seen at slow_cold), ngspice finds the operating point by a transient.
-* It runs 500 us here, as the DC path (5 MOhm with up to 12.5 pF) needs about 300 us to settle.
+* It runs 500 us, as the DC path (5 MOhm with up to 12.5 pF) needs about 300 us to settle. Its own
+* shorter fallback stopped with "timestep too small" on the reduced extraction.
 optran 1 1 1 100n 500u 0
 
 * step through the codes and check each operating point

@@ -1,7 +1,5 @@
 First integrator isolation from the input during calibration
 
-.include spice/integrator1.spice
-
 .param calv=0
 .option method=gear reltol=1e-4
 
@@ -30,12 +28,16 @@ rinn srcn inn 1k
 
 vdd vdd 0 {vdd}
 
+* solve with KLU
+* The default solver took 140 s for each operating point of the extracted first integrator, KLU 4 s.
+* The deck runs no .noise, which KLU breaks.
+.option klu
+
 .control
 * settle the fallback operating point
-* At slow_cold Newton and stepping fail from the zero start in both modes, and ngspice then finds the
-* operating point by a transient. It runs 500 us, as the DC path (5 MOhm with up to 12.5 pF) needs about
-* 300 us to settle. Its end point is a true DC solution with no floating node: Newton converges from it
-* with no stepping, and a 3 ms transient from a 200 us supply ramp ends within 20 nV of it at every node.
+* When Newton and stepping fail (seen at slow_cold), ngspice finds the operating point by a transient.
+* It runs 500 us, as the DC path (5 MOhm with up to 12.5 pF) needs about 300 us to settle. Its own
+* shorter fallback stopped with "timestep too small" on the reduced extraction.
 optran 1 1 1 100n 500u 0
 
 set failed = 0

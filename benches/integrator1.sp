@@ -1,7 +1,5 @@
 * First integrator loop gain and margins at one code
 
-.include spice/integrator1.spice
-
 * supply power, vcm and bias
 * The bias input gets 100 MOhm across its ideal source, as a real mirror output would have, so
 * the operating point converges at slow_cold.
@@ -40,10 +38,16 @@ rdcn v1p vgn 5meg
 igroundtest vgn vgp dc 0 ac 0
 ioutputtest v1n v1p dc 0 ac 0
 
+* solve with KLU
+* The default solver took 140 s for each operating point of the extracted netlist, KLU 4 s. The
+* deck runs no .noise, which KLU breaks.
+.option klu
+
 .control
 * settle the fallback operating point
 * When Newton and stepping fail (seen at slow_cold), ngspice finds the operating point by a transient.
-* It runs 500 us here, as the DC path (5 MOhm with up to 12.5 pF) needs about 300 us to settle.
+* It runs 500 us, as the DC path (5 MOhm with up to 12.5 pF) needs about 300 us to settle. Its own
+* shorter fallback stopped with "timestep too small" on the reduced extraction.
 optran 1 1 1 100n 500u 0
 
 * check the operating point
@@ -62,14 +66,16 @@ if offsetn > 0.05
 end
 
 * inject at the virtual grounds, at the outputs, then on vcm
+* The sweeps stop at 200 MHz, ten times the loop crossover. Above that KLU gave false common-mode
+* crossovers near 900 MHz on the reduced extraction, which the sparse solver did not.
 alter igroundtest acmag=1
-ac dec 20 1 1e9
+ac dec 20 1 200meg
 alter igroundtest acmag=0
 alter ioutputtest acmag=1
-ac dec 20 1 1e9
+ac dec 20 1 200meg
 alter ioutputtest acmag=0
 alter vcmac acmag=1
-ac dec 20 1 1e9
+ac dec 20 1 200meg
 
 * solve the two-port for the loop gain
 * The two injections fix the feedback network and the amplifier as a two-port. The loop gain follows

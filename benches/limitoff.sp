@@ -1,7 +1,5 @@
 Search-edge limit switched off, at the first integrator
 
-.include spice/integrator1.spice
-
 .param bitv=1
 
 * Bias the reference as in the modulator
@@ -58,13 +56,19 @@ rdcnb v1pb vgnb 5meg
 * Power the blocks
 vsup vdd 0 dc {vdd} ac 0
 
+* solve with KLU
+* The default solver took 140 s for each operating point of the extracted first integrator, KLU 4 s.
+* The deck runs no .noise, which KLU breaks.
+.option klu
+
 .control
 set failed = 0
 
 * Settle the operating point
-* The integrators' 5 MOhm DC paths defeat Newton and stepping at slow_cold, so ngspice falls back to a
-* transient of 500 us, as the integrator bench does. A fallback that stops while sources still ramp
-* leaves the input leg off its sources or unbalanced, and then the run fails.
+* The integrators' 5 MOhm DC paths defeat Newton and stepping, so ngspice falls back to a transient of
+* 500 us, as the integrator bench did on the schematic. Its own shorter fallback stops with "timestep too
+* small" on the extracted netlist. A fallback that stops while sources still ramp leaves the input leg off
+* its sources or unbalanced, and then the run fails.
 optran 1 1 1 100n 500u 0
 op
 if abs(v(rin_top) - 1) > 1e-6 or abs(i(vrin_top) + i(vrin_bot)) > 1e-3*abs(i(vrin_bot))

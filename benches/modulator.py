@@ -32,7 +32,6 @@ TMAX = 4e-9
 DECK = """* modulator at {label}
 .include "{header}"
 .include "{netlist}"
-.include "{root}/spice/integrator1.spice"
 .include "{root}/spice/modulator.spice"
 
 * supply ramp from zero: the operating point of the whole loop is not unique

@@ -1,7 +1,5 @@
 First integrator PSRR with DAC
 
-.include spice/integrator1.spice
-
 .param bitv=1 vbal=0.4 acin=0 acsup=0
 
 * Bias the integrator and the reference
@@ -31,6 +29,11 @@ rinn srcn inn 1k
 vminp inp_m inp 0
 
 vdd vdd 0 dc {vdd} ac {acsup}
+
+* solve with KLU
+* The default solver took 140 s for each operating point of the extracted first integrator, KLU 4 s.
+* The deck runs no .noise, which KLU breaks.
+.option klu
 
 .control
 set failed = 0

@@ -1,7 +1,5 @@
 * Resonator zero of the first integrator against its RC product
 
-.include spice/integrator1.spice
-
 * supplies, references and bias
 vsupply vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
@@ -35,6 +33,11 @@ rdcp v1n vgp 5meg
 rdcn v1p vgn 5meg
 
 * second integrator gain Cs/Ci = 0.172, a capacitor ratio that holds at every corner
+* solve with KLU
+* The default solver took 140 s for each operating point of the extracted first integrator, KLU 4 s.
+* The deck runs no .noise, which KLU breaks.
+.option klu
+
 .control
 op
 if abs(v(v1p)-v(vcm)) > 0.05 | abs(v(v1n)-v(vcm)) > 0.05

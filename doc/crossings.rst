@@ -4,8 +4,9 @@ Crossing runs
 The specification allows the supply (1.08 to 1.32 V), the temperature (-40 to 105 C), the transistor
 corner and the corners of the resistors and capacitors to combine freely. CI runs three corners, and
 slow_cold already is the slow and cold crossing. The other crossings are run once outside CI, with each
-block's shortest bench, before the corners count as closed. These runs use the schematic netlists, as
-the models configuration does.
+block's shortest bench, before the corners count as closed. The runs recorded here used the schematic
+netlists, the first integrator's included, as the models configuration then did. The configuration now
+simulates the first integrator's reduced extraction, and the crossings have not been rerun on it.
 
 Crossing corners
 ----------------

@@ -57,7 +57,9 @@ False latch flips at reltol 1e-3, and stops at the extreme corners
    The study runs each option set on the three DC inputs at typical for 16 start-up and 192 measured
    periods, and on the zero input for 16 and 48 periods at slow_cold and fast_hot, all runs at once on
    the eight cores while other benches ran, so each CPU time is a figure under load
-   (``make accuracy``, which is ``signoff sim study/accuracy.toml accuracy`` at each corner).
+   (``make accuracy``, which is ``signoff sim study/accuracy.toml accuracy`` at each corner). The
+   recorded study ran with the first integrator's schematic, before the modulator moved to its reduced
+   extraction. ``make accuracy`` now simulates the reduced extraction, and has not been rerun on it.
 
    .. list-table:: Densities after 16 start-up and 64 settling periods, typical
       :header-rows: 1
@@ -259,3 +261,49 @@ Operating point of the extracted netlist
    KLU 4 s with the same figures, so the drawn deck uses KLU (it runs no noise analysis, which KLU breaks).
    At slow_cold the operating point needs ngspice's transient fallback, which takes about 90 s there.
 
+
+Modulator period doubled on the extracted netlist
+   Magic's netlist keeps every finger and every resistor segment as its own instance (333 transistors
+   and 256 rppd segments, against about 100 and 20 in the schematic). With it the density bench took
+   20.1 CPU s per period at typical, against 9 on the schematic (``signoff sim signoff/sadrctrim.toml
+   density --corner typical``, four runs sharing the machine), which would take CI past its time limit.
+   The densities were 0.0000, +0.4912 and -0.4907 FS, with no bit edge outside the decision window.
+   The models configuration therefore simulates a reduced extraction (``layout/reduce.py``, run by
+   ``make layout``). It drops dummies whose terminals are all on vss, joins series rppd segments into
+   sections of about 400 um (the coupling of each removed node is shared between its section's ends by
+   its position), and eliminates the 256 floating nets by the star-mesh transform, which is exact for
+   nodes that only capacitors reach. Every finger stays a transistor of its own. Series coupling through
+   the floating nets leaves 4,242 of the 8,403 fF that Magic lists as wiring capacitance. The analog
+   configuration of the first integrator still judges Magic's own netlist.
+
+   The integrator bench at typical and code 15 (differential and common-mode phase margin, sparse
+   solver) gave:
+
+   ============================================ ============ ============
+   netlist                                       differential common mode
+   ============================================ ============ ============
+   Magic's extraction                            64.9 deg     52.4 deg
+   dummies dropped                               64.9 deg     52.4 deg
+   fingers merged into one device each           66.5 deg     53.0 deg
+   resistors joined whole                        62.6 deg     53.3 deg
+   resistors in 400 um sections                  64.6 deg     53.4 deg
+   ============================================ ============ ============
+
+   Joining each resistor into one instance lumps the Rg and divider bodies at their ends and costs
+   2.3 deg, which the sections recover. Merging fingers read 1.5 deg high and stopped the operating point
+   at slow_cold, so fingers are kept. A 12-period run of the modulator took 242 CPU s on Magic's netlist
+   and 158 s with sections, under the same load.
+
+KLU and the floating nets of the extraction
+   Magic ties each floating net to ground through 1e15 Ohm. With these resistors KLU gave wrong AC
+   results while the operating point was right: the common-mode loop of the integrator bench crossed
+   over near 900 MHz or read 32 deg in place of 53, and one variant's loop crossover read 0.7 MHz in
+   place of 20 MHz. The sparse solver gave the right figures. Once the reduced netlist eliminates the
+   floating nets, KLU and the sparse solver agree (64.57 and 53.43 deg at typical, code 15), so the AC
+   decks keep KLU for its speed (a few seconds against 140 s for each operating point). The integrator
+   bench's sweeps now stop at 200 MHz, ten times the loop crossover. A netlist change must be checked
+   against the sparse solver in the same way.
+
+Transient fallback of the limit-off bench
+   On the extracted netlist, ngspice's own transient fallback for the limit-off bench's two integrators
+   stops with "timestep too small" at typical. The deck keeps the explicit 500 us fallback.

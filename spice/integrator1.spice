@@ -57,8 +57,4 @@ xrgn tapp vgn vss rppd w=2u l=3221.7u m=1 b=0
 xarrayp vgp v1n d0 d1 d2 d3 vdd vss caparray
 xarrayn vgn v1p d0 d1 d2 d3 vdd vss caparray
 
-* add wire loads at the virtual grounds, with 60 fF for the series switch's n-well
-xwirep vgp vss cparasitic C=80f
-xwiren vgn vss cparasitic C=80f
-
 .ends integrator1
