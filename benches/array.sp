@@ -34,11 +34,6 @@ cloadn v1n 0 0.5p
 rdcp v1n vgp 5meg
 rdcn v1p vgn 5meg
 
-* solve with KLU
-* The default solver took 140 s for each operating point of the extracted first integrator, KLU 4 s.
-* The deck runs no .noise, which KLU breaks.
-.option klu
-
 .control
 * settle the fallback operating point
 * When Newton and stepping fail (seen at slow_cold), ngspice finds the operating point by a transient.

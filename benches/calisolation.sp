@@ -28,11 +28,6 @@ rinn srcn inn 1k
 
 vdd vdd 0 {vdd}
 
-* solve with KLU
-* The default solver took 140 s for each operating point of the extracted first integrator, KLU 4 s.
-* The deck runs no .noise, which KLU breaks.
-.option klu
-
 .control
 * settle the fallback operating point
 * When Newton and stepping fail (seen at slow_cold), ngspice finds the operating point by a transient.

@@ -38,11 +38,6 @@ rdcn v1p vgn 5meg
 igroundtest vgn vgp dc 0 ac 0
 ioutputtest v1n v1p dc 0 ac 0
 
-* solve with KLU
-* The default solver took 140 s for each operating point of the extracted netlist, KLU 4 s. The
-* deck runs no .noise, which KLU breaks.
-.option klu
-
 .control
 * settle the fallback operating point
 * When Newton and stepping fail (seen at slow_cold), ngspice finds the operating point by a transient.
@@ -66,8 +61,7 @@ if offsetn > 0.05
 end
 
 * inject at the virtual grounds, at the outputs, then on vcm
-* The sweeps stop at 200 MHz, ten times the loop crossover. Above that KLU gave false common-mode
-* crossovers near 900 MHz on the reduced extraction, which the sparse solver did not.
+* The sweeps stop at 200 MHz, ten times the loop crossover.
 alter igroundtest acmag=1
 ac dec 20 1 200meg
 alter igroundtest acmag=0

@@ -56,11 +56,6 @@ rdcnb v1pb vgnb 5meg
 * Power the blocks
 vsup vdd 0 dc {vdd} ac 0
 
-* solve with KLU
-* The default solver took 140 s for each operating point of the extracted first integrator, KLU 4 s.
-* The deck runs no .noise, which KLU breaks.
-.option klu
-
 .control
 set failed = 0
 

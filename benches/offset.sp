@@ -32,11 +32,6 @@ vminp inp_m inp 0
 
 vdd vdd 0 {vdd}
 
-* solve with KLU
-* The default solver took 140 s for each operating point of the extracted first integrator, KLU 4 s.
-* The deck runs no .noise, which KLU breaks.
-.option klu
-
 .control
 set failed = 0
 

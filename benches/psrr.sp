@@ -30,12 +30,13 @@ vminp inp_m inp 0
 
 vdd vdd 0 dc {vdd} ac {acsup}
 
-* solve with KLU
-* The default solver took 140 s for each operating point of the extracted first integrator, KLU 4 s.
-* The deck runs no .noise, which KLU breaks.
-.option klu
-
 .control
+* settle the fallback operating point
+* When Newton and stepping fail (seen at slow_cold), ngspice finds the operating point by a transient.
+* It runs 500 us, as the DC path (5 MOhm with up to 12.5 pF) needs about 300 us to settle. Its own
+* shorter fallback stopped with "timestep too small" on the reduced extraction.
+optran 1 1 1 100n 500u 0
+
 set failed = 0
 set aclist = ( )
 

@@ -33,11 +33,6 @@ rdcp v1n vgp 5meg
 rdcn v1p vgn 5meg
 
 * second integrator gain Cs/Ci = 0.172, a capacitor ratio that holds at every corner
-* solve with KLU
-* The default solver took 140 s for each operating point of the extracted first integrator, KLU 4 s.
-* The deck runs no .noise, which KLU breaks.
-.option klu
-
 .control
 op
 if abs(v(v1p)-v(vcm)) > 0.05 | abs(v(v1n)-v(vcm)) > 0.05

@@ -294,16 +294,21 @@ Modulator period doubled on the extracted netlist
    at slow_cold, so fingers are kept. A 12-period run of the modulator took 242 CPU s on Magic's netlist
    and 158 s with sections, under the same load.
 
-KLU and the floating nets of the extraction
-   Magic ties each floating net to ground through 1e15 Ohm. With these resistors KLU gave wrong AC
-   results while the operating point was right: the common-mode loop of the integrator bench crossed
-   over near 900 MHz or read 32 deg in place of 53, and one variant's loop crossover read 0.7 MHz in
-   place of 20 MHz. The sparse solver gave the right figures. Once the reduced netlist eliminates the
-   floating nets, KLU and the sparse solver agree (64.57 and 53.43 deg at typical, code 15), so the AC
-   decks keep KLU for its speed (a few seconds against 140 s for each operating point). The integrator
-   bench's sweeps now stop at 200 MHz, ten times the loop crossover. A netlist change must be checked
-   against the sparse solver in the same way.
+KLU on the reduced extraction
+   Magic ties each floating net to ground through 1e15 Ohm. With these resistors in the reduced netlist,
+   KLU gave wrong AC results while the operating point was right: the common-mode loop of the integrator
+   bench crossed over near 900 MHz or read 32 deg in place of 53, and one variant's loop crossover read
+   0.7 MHz in place of 20 MHz. The sparse solver gave the right figures. Eliminating the floating nets
+   made KLU and the sparse solver agree at typical (64.57 and 53.43 deg, code 15), but KLU then stopped
+   the operating point of one PSRR mismatch sample at slow_cold ("timestep too small" in the transient
+   fallback), which the sparse solver found. The decks of the models configuration therefore use the
+   sparse solver, which takes 33 s for the integrator bench at one code on the reduced netlist. The
+   analog configuration keeps KLU on Magic's netlist, where the sparse solver took 140 s for each
+   operating point and gave the same figures (64.94 and 52.39 deg at typical, code 15). The integrator
+   bench's sweeps stop at 200 MHz, ten times the loop crossover.
 
-Transient fallback of the limit-off bench
-   On the extracted netlist, ngspice's own transient fallback for the limit-off bench's two integrators
-   stops with "timestep too small" at typical. The deck keeps the explicit 500 us fallback.
+Transient fallback on the extracted netlist
+   On the extracted netlists, ngspice's own short transient fallback stops with "timestep too small"
+   where Newton and stepping fail (the limit-off bench's two integrators at typical, the integrator bench
+   at slow_cold). Every deck that places the first integrator with its 5 MOhm DC paths takes the
+   explicit 500 us fallback. With it the limit-off bench now also finds its operating point at slow_cold.

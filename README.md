@@ -31,10 +31,13 @@ full scale, around a 0.6 V common mode.
 The table below is the `spec/table.md` that `signoff run` wrote for each configuration in the CI run of
 this version (`bash .ci/run` in a clean clone, 74 minutes on 8 cores). "Where" names the corner (and code or
 mismatch sample) of the worst figure. The first integrator is drawn, and its own configuration
-(`signoff/integrator1.toml`, kind analog) judges its phase margin on the extracted netlist with DRC and
-LVS. The models configuration (`signoff/sadrctrim.toml`) still simulates every block from its schematic,
-the first integrator included; its switch to the extracted netlist is on the pending list. The model and
-logic rows are not built yet. Rows that are not met are on `signoff/pending` with their reasons.
+(`signoff/integrator1.toml`, kind analog) judges its phase margin on Magic's extracted netlist with DRC
+and LVS. In the models configuration (`signoff/sadrctrim.toml`) every bench that places the first
+integrator simulates its reduced extraction (`layout/reduce.py`: resistor segments joined into sections
+of about 400 um, floating nets eliminated, dummies dropped, every finger kept), which halves the CPU time
+of a modulator period; the design notes compare it with Magic's netlist. The other blocks are simulated
+from their schematics. The model and logic rows are not built yet. Rows that are not met are on
+`signoff/pending` with their reasons.
 
 The drawn first integrator (`signoff/integrator1.toml`, SIGNOFF PASS, DRC clean and LVS matched):
 
