@@ -292,7 +292,9 @@ Modulator period doubled on the extracted netlist
    Joining each resistor into one instance lumps the Rg and divider bodies at their ends and costs
    2.3 deg, which the sections recover. Merging fingers read 1.5 deg high and stopped the operating point
    at slow_cold, so fingers are kept. A 12-period run of the modulator took 242 CPU s on Magic's netlist
-   and 158 s with sections, under the same load.
+   and 158 s with sections, under the same load. The PSRR bench's worst sample at typical read 57.99 dB
+   on the reduced netlist with the sparse solver and 59.09 dB on Magic's netlist with KLU, so the reduced
+   figure is the lower one.
 
 KLU on the reduced extraction
    Magic ties each floating net to ground through 1e15 Ohm. With these resistors in the reduced netlist,

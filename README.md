@@ -34,8 +34,8 @@ mismatch sample) of the worst figure. The first integrator is drawn, and its own
 (`signoff/integrator1.toml`, kind analog) judges its phase margin on Magic's extracted netlist with DRC
 and LVS. In the models configuration (`signoff/sadrctrim.toml`) every bench that places the first
 integrator simulates its reduced extraction (`layout/reduce.py`: resistor segments joined into sections
-of about 400 um, floating nets eliminated, dummies dropped, every finger kept), which halves the CPU time
-of a modulator period; the design notes compare it with Magic's netlist. The other blocks are simulated
+of about 400 um, floating nets eliminated, dummies dropped, every finger kept), which cuts the CPU time
+of a modulator period by about a third. The design notes compare it with Magic's netlist. The other blocks are simulated
 from their schematics. The model and logic rows are not built yet. Rows that are not met are on
 `signoff/pending` with their reasons.
 
@@ -191,7 +191,9 @@ input pair cross-coupled (ABBA) between dummies, the split input resistors and t
 interleaved between the two legs with dummies at the row ends, and the two arrays as one common-centroid
 8 by 10 matrix inside a ring of dummy units. It is 317 by 903 um. `signoff run signoff/integrator1.toml`
 checks DRC, LVS and the phase margin on the extracted netlist, and a planted fault (two array units wired
-to the wrong bit) must be caught by LVS.
+to the wrong bit) must be caught by LVS. `layout/reduce.py` then writes the reduced extraction that the
+models configuration simulates (resistor sections of about 400 um, floating nets eliminated by the
+star-mesh transform, which is exact for them, dummies on vss dropped).
 
 ## Files
 
@@ -199,7 +201,7 @@ to the wrong bit) must be caught by LVS.
 |---|---|
 | `cells/` | xschem leaf schematics, one block each |
 | `spice/` | hand-written levels above: the first integrator and the modulator |
-| `layout/` | the first integrator's Magic script and its GDS and picture steps |
+| `layout/` | the first integrator's Magic script, its GDS, reduction and picture steps |
 | `benches/` | ngspice benches and the modulator's transient bench |
 | `python/sadrctrim/` | measurements: bit density, decision-window edges, FFT SNDR, the calibration measure |
 | `loop/` | loop design script, its tables, ratios and attempts |
