@@ -107,21 +107,22 @@ pending list, so the next run is expected to end SIGNOFF OPEN; that run has not 
 | First integrator with DAC: input-referred offset with the bit balanced, mismatch on | at least -0.005, at most 0.005 | -0.0023307 | FS | fast_hot sample 9 | -0.0023307 | 0.0017609 | met on the schematic |
 | Search-edge limit: level over Idac times R, within 3% of its typical 1.2380 (the limits are 0.97 and 1.03 times that figure) | at least 1.2009, at most 1.2751 | 1.246 |  | fast_hot | 1.2336 | 1.246 | met on the schematic |
 
-The whole modulator runs on transistors with the code forced to 7, 16 start-up periods, 16 settling
-periods and 128 measured ones. The density bench of the same CI run gave these sinc2 densities:
+The whole modulator runs on transistors, the first integrator from its reduced extraction, with the code
+forced to 7, 16 start-up periods, 16 settling periods and 128 measured ones. The density bench of the same
+CI run gave these sinc2 densities:
 
 | input | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | zero | 0.0000 | -0.0005 | +0.0015 |
-| +0.5 FS | +0.4922 | +0.4917 | +0.4961 |
-| -0.5 FS | -0.4927 | -0.4917 | -0.4937 |
-| calibration mode, +1 FS at the input (1/32 = 0.0313 expected) | +0.0317 | +0.0298 | +0.0347 |
+| +0.5 FS | +0.4927 | +0.4917 | +0.4961 |
+| -0.5 FS | -0.4922 | -0.4917 | -0.4937 |
+| calibration mode, +1 FS at the input (1/32 = 0.0313 expected) | +0.0313 | +0.0293 | +0.0352 |
 | power (mW) | 0.269 | 0.168 | 0.440 |
-| CPU seconds per clock period | 8.97 | 8.85 | 8.92 |
+| CPU seconds per clock period | 13.4 | 13.4 | 13.5 |
 
 No bit edge fell outside the 30 ns decision window after a sampling instant in any of these runs. The
 transient options (Gear, reltol 3e-4, TMAX 4 ns) and the settling come from the accuracy study in the
-design notes, which compares option sets with a reltol 1e-5 reference.
+design notes, which compares option sets with a reltol 1e-5 reference on the schematic netlists.
 
 The CI run took 74 minutes on 8 cores (4,446 s, while the accuracy study's half-TMAX rerun shared the
 machine for its first 45 minutes) and 26,500 CPU seconds (7.4 CPU-hours) in its ngspice runs. That is
