@@ -33,6 +33,12 @@ vminp inp_m inp 0
 vdd vdd 0 {vdd}
 
 .control
+* settle the fallback operating point
+* When Newton and stepping fail (seen at slow_cold), ngspice finds the operating point by a transient.
+* It runs 500 us, as the DC path (5 MOhm with up to 12.5 pF) needs about 300 us to settle. Its own
+* shorter fallback stopped with "timestep too small" on the reduced extraction.
+optran 1 1 1 100n 500u 0
+
 set failed = 0
 
 foreach b 1 0

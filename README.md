@@ -39,6 +39,16 @@ of a modulator period by about a third. The design notes compare it with Magic's
 from their schematics. The model and logic rows are not built yet. Rows that are not met are on
 `signoff/pending` with their reasons.
 
+The tables below still come from the CI run of the previous version, on the schematics. The CI run of this
+version (commit cf71a7c, 104 minutes on 8 cores, 42,425 CPU seconds or 11.8 CPU-hours) simulated the
+reduced extraction. It met every density row at every corner (the density table further down is from
+that run), with the integrator's phase margin at 56.5 deg worst (fast_hot, code 15) and the PSRR at
+54.7 dB worst (slow_cold, sample 14). It ended SIGNOFF FAIL for three reasons, mended since but not rerun
+together: the layout fault's build also ran the reduced extraction's own match (SIGNOFF PASS when
+`signoff run signoff/integrator1.toml` was rerun alone), one offset sample at slow_cold needed the
+transient fallback that the deck now has, and the array fault no longer reaches the simulated netlist
+(pending list). CPU is far over the 3.5 CPU-hour aim, and the run was past the 45-minute aim.
+
 The drawn first integrator (`signoff/integrator1.toml`, SIGNOFF PASS, DRC clean and LVS matched):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
