@@ -35,9 +35,10 @@ vdd vdd 0 {vdd}
 .control
 * settle the fallback operating point
 * When Newton and stepping fail (seen at slow_cold), ngspice finds the operating point by a transient.
-* It runs 500 us, as the DC path (5 MOhm with up to 12.5 pF) needs about 300 us to settle. Its own
-* shorter fallback stopped with "timestep too small" on the reduced extraction.
-optran 1 1 1 100n 500u 0
+* It runs 500 us, as the DC path (5 MOhm with up to 12.5 pF) needs about 300 us to settle, and ramps
+* the supplies over its first 100 us, without which one mismatch sample at slow_cold stopped with
+* "timestep too small".
+optran 1 1 1 100n 500u 100u
 
 set failed = 0
 
