@@ -168,12 +168,10 @@ def remove_floating(capacitors, floating):
     return {(one, two): value for one in links for two, value in links[one].items() if one < two}
 
 
-def write(path, ports, devices, capacitors, others, note):
+def write(path, ports, devices, capacitors, note):
     with open(path, "w") as handle:
         handle.write(f"* integrator1, reduced from Magic's extraction by layout/reduce.py\n* {note}\n")
         handle.write(".subckt " + " ".join(ports) + "\n")
-        for line in others:
-            handle.write(line + "\n")
         for index, device in enumerate(devices):
             values = " ".join(f"{key}={value}" for key, value in device["values"].items())
             handle.write(f"X{index} " + " ".join(device["nets"]) + f" {device['model']} {values}\n")
@@ -183,7 +181,7 @@ def write(path, ports, devices, capacitors, others, note):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Merge fingers and resistor segments of an extracted netlist.")
+    parser = argparse.ArgumentParser(description="Join the resistor segments and drop the floating nets and dummies of an extracted netlist.")
     parser.add_argument("source")
     parser.add_argument("target")
     parser.add_argument("--section", type=float, default=400.0, help="length of a joined resistor section in um")
@@ -213,7 +211,7 @@ def main():
     print(f"reduce: wrote {arguments.target}: {note}")
     if after < 0.5 * before:
         sys.exit("reduce: under half of the extracted capacitance is kept")
-    write(arguments.target, ports, devices, reduced, others, note)
+    write(arguments.target, ports, devices, reduced, note)
 
 
 if __name__ == "__main__":
