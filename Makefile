@@ -84,7 +84,7 @@ build/layout/integrator1.spice: spice/integrator1.spice build/netlist/ota1.spice
 	    -e '/cparasitic/d' -e '/^\.end$$/d' -e '/^\*\*/d' -e '/^\*\.[a-z]*pin/d' $$file; done; \
 	  echo ".end"; } > $@
 
-# extract the drawn block, then merge its fingers and resistor segments for the modulator transients
+# extract the drawn block, then join its resistor segments and drop its floating nets for the modulator transients
 build/layout/integrator1_reduced.spice: build/layout/integrator1.gds build/layout/integrator1.spice layout/reduce.py
 	signoff extract signoff/integrator1.toml integrator1
 	python3 layout/reduce.py build/extracted/integrator1.spice $@
