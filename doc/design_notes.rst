@@ -272,7 +272,7 @@ Modulator period doubled on the extracted netlist
    ``make layout``). It drops dummies whose terminals are all on vss, joins series rppd segments into
    sections of about 400 um (the coupling of each removed node is shared between its section's ends by
    its position), and eliminates the 256 floating nets by the star-mesh transform, which is exact for
-   nodes that only capacitors reach. Every finger stays a transistor of its own. Series coupling through
+   nodes that only capacitors reach. Parallel fingers become one device of multiplicity m (see below). Series coupling through
    the floating nets leaves 4,242 of the 8,403 fF that Magic lists as wiring capacitance. The analog
    configuration of the first integrator still judges Magic's own netlist.
 
@@ -284,17 +284,34 @@ Modulator period doubled on the extracted netlist
    ============================================ ============ ============
    Magic's extraction                            64.9 deg     52.4 deg
    dummies dropped                               64.9 deg     52.4 deg
-   fingers merged into one device each           66.5 deg     53.0 deg
+   fingers merged into one device each (ng)      66.5 deg     53.0 deg
+   sections, fingers merged by multiplicity (m)  64.6 deg     53.4 deg
    resistors joined whole                        62.6 deg     53.3 deg
    resistors in 400 um sections                  64.6 deg     53.4 deg
    ============================================ ============ ============
 
    Joining each resistor into one instance lumps the Rg and divider bodies at their ends and costs
-   2.3 deg, which the sections recover. Merging fingers read 1.5 deg high and stopped the operating point
-   at slow_cold, so fingers are kept. A 12-period run of the modulator took 242 CPU s on Magic's netlist
+   2.3 deg, which the sections recover. Merging fingers into the kit's multi-finger device read 1.5 deg
+   high and stopped the operating point at slow_cold (see the next note). A 12-period run of the modulator took 242 CPU s on Magic's netlist
    and 158 s with sections, under the same load. The PSRR bench's worst sample at typical read 57.99 dB
    on the reduced netlist with the sparse solver and 59.09 dB on Magic's netlist with KLU, so the reduced
    figure is the lower one.
+
+Fingers merged by multiplicity
+   The first reduction kept every finger, because merging the fingers of a device into the kit's
+   multi-finger form (total w, ng fingers, summed junction areas and perimeters) read the phase margin
+   1.5 deg high. The cause is the kit's model, not the merge: a single 4u/0.25u PMOS finger times 48
+   and one device of w=192u with ng=48 and the summed junctions carry the same current, but the latter's
+   drain capacitance reads 19% low (1 MHz AC at typical, a deck of two devices). One instance with the
+   finger's w and l, m=48 and the fingers' mean junction area and perimeter gives the same current and
+   capacitance to ten digits. layout/reduce.py now merges the parallel fingers of equal width and
+   length that way, which leaves 93 of 331 transistors. The integrator bench at typical
+   (``signoff sim signoff/sadrctrim.toml integrator1 --corner typical``) then read 64.57 and 53.43 deg at
+   code 15, against 64.6 and 53.4 deg with the fingers apart, and each run took 20 s against 33 s. A
+   48-period modulator deck at typical took 393 CPU s against 667 s with the fingers apart, both under
+   the same load. The kit scales the threshold and mobility mismatch of an instance by 1/sqrt(m w l),
+   which is the statistics of the fingers' mean, while its width deviation is drawn once for the merged
+   instance.
 
 KLU on the reduced extraction
    Magic ties each floating net to ground through 1e15 Ohm. With these resistors in the reduced netlist,

@@ -5,8 +5,8 @@
 # against 16 resistors in the schematic), and with its fingers it doubles the CPU time of a modulator
 # period. This script joins series rppd segments into sections of about 400 um and drops dummies whose
 # terminals are all on one net. It keeps the wiring capacitance: the coupling of a removed inner node
-# is shared between its section's two ends in proportion to its position. Fingers stay apart, because
-# merging them moved the phase margin by 1.5 deg.
+# is shared between its section's two ends in proportion to its position. Parallel fingers become one
+# device of multiplicity m, because the kit's multi-finger device (ng) gives other junction charge.
 
 import argparse
 import re
@@ -62,6 +62,50 @@ def drop_dummies(devices):
 
     kept = [device for device in devices if not shorted(device)]
     return kept, len(devices) - len(kept)
+
+
+def merge_fingers(devices):
+    """Merge parallel fingers of one width and length into one device of multiplicity m.
+
+    The merged device keeps the finger's width and length and takes the mean junction area and perimeter
+    of its fingers, which gives the same currents and junction charge as the fingers apart. A device of
+    the kit with ng fingers and the summed junctions does not: its drain capacitance read 19% low. The
+    kit scales the threshold and mobility mismatch by 1/sqrt(m w l), as for the fingers' mean. Drain and
+    source are swapped on fingers drawn the other way round, with their junctions.
+    """
+    groups, order = {}, []
+    for device in devices:
+        if device["model"] not in MOS:
+            order.append(device)
+            continue
+        drain, gate, source, bulk = device["nets"]
+        values = dict(device["values"])
+        if values.get("ng", "1") != "1" or values.get("m", "1") != "1":
+            raise ValueError(f"{device['name']}: a finger with ng or m is not merged")
+        key = (device["model"], tuple(sorted((drain, source))), gate, bulk, values["w"], values["l"], values.get("pre_layout"))
+        if key not in groups:
+            groups[key] = {"name": device["name"], "nets": [drain, gate, source, bulk], "model": device["model"], "fingers": []}
+            order.append(groups[key])
+        if drain != groups[key]["nets"][0]:
+            values["as"], values["ad"] = values["ad"], values["as"]
+            values["ps"], values["pd"] = values["pd"], values["ps"]
+        groups[key]["fingers"].append(values)
+
+    merged = []
+    for item in order:
+        if "fingers" not in item:
+            merged.append(item)
+            continue
+        fingers = item.pop("fingers")
+        values = dict(fingers[0])
+        count = len(fingers)
+        for key in ("as", "ad"):
+            values[key] = f"{sum(number(finger[key]) for finger in fingers) / count * 1e12:.6g}p"
+        for key in ("ps", "pd"):
+            values[key] = f"{sum(number(finger[key]) for finger in fingers) / count * 1e6:.6g}u"
+        values["m"] = str(count)
+        merged.append(dict(item, values=values))
+    return merged
 
 
 def join_resistors(devices, ports, section):
@@ -181,7 +225,7 @@ def write(path, ports, devices, capacitors, note):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Join the resistor segments and drop the floating nets and dummies of an extracted netlist.")
+    parser = argparse.ArgumentParser(description="Join the resistor segments, merge the fingers and drop the floating nets and dummies of an extracted netlist.")
     parser.add_argument("source")
     parser.add_argument("target")
     parser.add_argument("--section", type=float, default=400.0, help="length of a joined resistor section in um")
@@ -193,6 +237,7 @@ def main():
 
     # drop shorted dummies, then join the resistors
     devices, dropped = drop_dummies(devices)
+    devices = merge_fingers(devices)
     devices, share = join_resistors(devices, set(ports[1:]), arguments.section * 1e-6)
     reduced = share_capacitors(capacitors, share)
 

@@ -63,3 +63,27 @@ def test_continuation_line_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(subprocess.CalledProcessError):
         run(tmp_path, section=200, source=tmp_path / "none.spice")
+
+
+def test_fingers_merged_with_their_junctions(tmp_path):
+    devices, totals, _ = run(tmp_path, section=400, source=CASES / "reduce_fingers.spice")
+    assert len(devices) == 3
+    merged = [device for device in devices if device["values"].get("m") == "2"]
+    assert len(merged) == 1
+    values = merged[0]["values"]
+    # the second finger is drawn from s to d, so its source junction joins the drain side
+    assert merged[0]["nets"] == ["d", "g", "s", "vss"]
+    assert reduce.number(values["ad"]) == pytest.approx(2e-12)
+    assert reduce.number(values["as"]) == pytest.approx(1.5e-12)
+    assert reduce.number(values["pd"]) == pytest.approx(7e-6)
+    assert reduce.number(values["ps"]) == pytest.approx(6e-6)
+    assert reduce.number(values["w"]) == pytest.approx(2e-6)
+    assert sorted(reduce.number(device["values"]["l"]) for device in devices) == [pytest.approx(1e-6), pytest.approx(1e-6), pytest.approx(2e-6)]
+    assert totals[("d", "vss")] == pytest.approx(1e-15)
+
+
+def test_finger_with_ng_fails(tmp_path):
+    source = tmp_path / "ng.spice"
+    source.write_text((CASES / "reduce_fingers.spice").read_text().replace("l=2u pre_layout=0", "l=2u ng=2 pre_layout=0"))
+    with pytest.raises(subprocess.CalledProcessError):
+        run(tmp_path, section=400, source=source)
