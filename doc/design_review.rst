@@ -200,7 +200,7 @@ variants of the loop script.
      - risks every landing
      - Settling periods are cut only where the study shows the loop settled, the options are the
        cheapest accurate set, and CI prints the CPU of every bench and their sum.
-     - CI bench times (``scripts/bench_times.py`` with the CPU record of every ngspice run).
+     - CI bench times (``scripts/bench_times.py`` with the CPU record of every bench process).
    * - 20
      - The calibration isolation bench reached its operating point only through the transient fallback.
      - minor

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Bench wall and CPU times from sign-off run folders and the CPU record of their ngspice runs
+# Bench wall and CPU times from sign-off run folders and the CPU record of their processes
 
 import csv
 import sys
@@ -16,11 +16,11 @@ def run_seconds(folder):
 
 
 def read_record(path):
-    """CPU seconds of each ngspice run, by its working folder."""
+    """CPU seconds of each bench process, by its run folder."""
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
     if not rows:
-        raise ValueError(f"{path}: no ngspice runs recorded")
+        raise ValueError(f"{path}: no bench processes recorded")
     return [(Path(row["folder"]), float(row["cpu_seconds"])) for row in rows]
 
 
@@ -35,7 +35,7 @@ def main():
         spec = top / "spec"
         if not spec.is_dir():
             sys.exit(f"{spec}: no sign-off run to time")
-        print(f"{top.name}: bench, runs, longest and summed wall time, CPU of its ngspice runs")
+        print(f"{top.name}: bench, runs, longest and summed wall time, CPU of its processes")
         config_cpu = 0.0
         for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
             runs = [path for path in bench.rglob("*")
@@ -50,7 +50,7 @@ def main():
                   f"sum {sum(seconds):8.1f} s  CPU {cpu:8.1f} s")
         print(f"  CPU of {top.name}: {config_cpu:.0f} s ({config_cpu / 3600:.2f} h)")
         total += config_cpu
-    print(f"CPU sum of every bench: {total:.0f} s ({total / 3600:.2f} h), ngspice runs sampled every 0.5 s")
+    print(f"CPU sum of every bench: {total:.0f} s ({total / 3600:.2f} h), processes sampled every 0.5 s")
 
 
 if __name__ == "__main__":
