@@ -1,6 +1,8 @@
 // Calibration logic
 
-module sadrctrim_cal (
+module sadrctrim_cal #(
+  parameter int RECORD_OUTPUTS = 1024
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       bit_in,
@@ -40,7 +42,7 @@ module sadrctrim_cal (
     .y, .y_strobe
   );
 
-  sadrctrim_variance variance (
+  sadrctrim_variance #(.SAMPLES (RECORD_OUTPUTS)) variance (
     .clk, .rst_n, .clear (record_start), .y, .y_strobe,
     .mac_busy, .mac_acc,
     .mac_start (variance_start), .mac_clear (variance_clear), .mac_subtract (variance_subtract),

@@ -1,6 +1,8 @@
 // Record variance estimator
 
-module sadrctrim_variance (
+module sadrctrim_variance #(
+  parameter int SAMPLES = 1024
+) (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               clear,
@@ -19,13 +21,13 @@ module sadrctrim_variance (
 );
 
   localparam int DISCARD = 13;
-  localparam int SAMPLES = 1024;
   localparam int KEPT = SAMPLES - DISCARD;
+  localparam int COUNT_BITS = $clog2(SAMPLES);
 
   typedef enum logic [2:0] {COLLECT, SCALE, SCALE_WAIT, MEAN, MEAN_WAIT, DONE} state_t;
 
   state_t             state;
-  logic [9:0]         count;
+  logic [COUNT_BITS-1:0] count;
   logic signed [19:0] reference;
   logic signed [20:0] difference;
   logic signed [12:0] deviation;
@@ -35,8 +37,8 @@ module sadrctrim_variance (
   logic               kept;
 
   // deviation from the first kept sample, saturated to 13 bits
-  assign kept = y_strobe && (state == COLLECT) && (count >= 10'(DISCARD));
-  assign difference = (count == 10'(DISCARD)) ? 21'sd0 : 21'(y) - 21'(reference);
+  assign kept = y_strobe && (state == COLLECT) && (count >= COUNT_BITS'(DISCARD));
+  assign difference = (count == COUNT_BITS'(DISCARD)) ? 21'sd0 : 21'(y) - 21'(reference);
   assign deviation = (difference > 21'sd4095) ? 13'sd4095 : (difference < -21'sd4096) ? -13'sd4096 : 13'(difference);
   assign magnitude = deviation[12] ? 13'(-deviation) : 13'(deviation);
   assign sum_magnitude = sum[22] ? 23'(-sum) : 23'(sum);
@@ -51,7 +53,7 @@ module sadrctrim_variance (
     mac_multiplier = '0;
     if (kept) begin
       mac_start = 1'b1;
-      mac_clear = (count == 10'(DISCARD));
+      mac_clear = (count == COUNT_BITS'(DISCARD));
       mac_operand = 45'(magnitude);
       mac_multiplier = 23'(magnitude);
     end else if (state == SCALE && !mac_busy) begin
@@ -86,10 +88,10 @@ module sadrctrim_variance (
       cost_strobe <= 1'b0;
       case (state)
         COLLECT: if (y_strobe) begin
-          if (count == 10'(DISCARD)) reference <= y;
+          if (count == COUNT_BITS'(DISCARD)) reference <= y;
           if (kept) sum <= sum + 23'(deviation);
-          count <= count + 10'd1;
-          if (count == 10'(SAMPLES - 1)) state <= SCALE;
+          count <= count + 1'b1;
+          if (count == COUNT_BITS'(SAMPLES - 1)) state <= SCALE;
         end
         SCALE: if (!mac_busy) state <= SCALE_WAIT;
         SCALE_WAIT: if (!mac_busy) state <= MEAN;
