@@ -370,12 +370,12 @@ module cal_tb;
       check(choices == 2, $sformatf("%0d choices, expected 2", choices));
     end
 
-    $display("records = %0d", records);
-    $display("confirmed_rises = %0d", confirmed_rises);
-    $display("unconfirmed_rises = %0d", unconfirmed_rises);
-    $display("least_choices = %0d", least_choices);
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
+    $display("records: %0d", records);
+    $display("confirmed rises: %0d", confirmed_rises);
+    $display("unconfirmed rises: %0d", unconfirmed_rises);
+    $display("least choices: %0d", least_choices);
+    $display("checks: %0d", checks);
+    $display("failures: %0d", failures);
     $finish;
   end
 
