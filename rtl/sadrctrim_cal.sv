@@ -26,8 +26,8 @@ module sadrctrim_cal #(
   logic               mac_clear, variance_clear, search_clear;
   logic               mac_subtract, variance_subtract, search_subtract;
   logic               mac_from_acc;
-  logic [44:0]        mac_operand, variance_operand, search_operand;
-  logic [22:0]        mac_multiplier, variance_multiplier, search_multiplier;
+  logic [44:0]        mac_operand, search_operand;
+  logic [22:0]        mac_multiplier, variance_value, search_multiplier;
   logic               mac_busy;
   logic [44:0]        mac_acc;
 
@@ -46,7 +46,7 @@ module sadrctrim_cal #(
     .clk, .rst_n, .clear (record_start), .y, .y_strobe,
     .mac_busy, .mac_acc,
     .mac_start (variance_start), .mac_clear (variance_clear), .mac_subtract (variance_subtract),
-    .mac_from_acc, .mac_operand (variance_operand), .mac_multiplier (variance_multiplier),
+    .mac_from_acc, .mac_value (variance_value),
     .cost, .cost_strobe
   );
 
@@ -54,8 +54,8 @@ module sadrctrim_cal #(
   assign mac_start = variance_start | search_start;
   assign mac_clear = variance_clear | search_clear;
   assign mac_subtract = variance_subtract | search_subtract;
-  assign mac_operand = variance_operand | search_operand;
-  assign mac_multiplier = variance_multiplier | search_multiplier;
+  assign mac_operand = 45'(variance_value) | search_operand;
+  assign mac_multiplier = variance_value | search_multiplier;
 
   sadrctrim_mac mac (
     .clk, .rst_n, .start (mac_start), .clear (mac_clear), .subtract (mac_subtract),

@@ -11,9 +11,12 @@ module sadrctrim_fir (
   output logic               y_strobe
 );
 
-  // Eight partial sums circulate one place per clock, so each passes the adder twice per sample:
-  // once for the low half of its tap and once for the high half. The sum at the head has the
-  // id tick mod 8 and belongs to the output whose index is that id modulo 8.
+  // A record start restarts the sample count only. A partial sum left from the previous record
+  // reaches no output past the seventh, and the variance discards the first 13.
+
+  // Eight partial sums circulate one place per clock, so each passes the adder twice per sample,
+  // once for each signed half of its tap. The sum at the head has the id tick mod 8 and belongs to
+  // the output whose index is that id modulo 8.
   logic signed [23:0] ring [8];
   logic [4:0]         count;
   logic [2:0]         id;
@@ -22,8 +25,8 @@ module sadrctrim_fir (
   logic               high;
   logic               first;
   logic               last;
-  logic signed [5:0]  half;
-  logic signed [19:0] product;
+  logic signed [4:0]  half;
+  logic signed [17:0] product;
   logic signed [23:0] addend;
   logic signed [23:0] result;
 
@@ -46,29 +49,23 @@ module sadrctrim_fir (
   assign addend = high ? 24'(product) <<< 5 : 24'(product);
   assign result = (first ? 24'sd0 : ring[0]) + addend;
 
+  // output when the last tap is in, truncated to 2^-6
+  assign y = result[23:4];
+  assign y_strobe = sample_ready && last;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int index = 0; index < 8; index++) ring[index] <= '0;
-      count <= '0;
-      y <= '0;
-      y_strobe <= 1'b0;
-    end else if (clear) begin
-      for (int index = 0; index < 8; index++) ring[index] <= '0;
-      count <= '0;
-      y <= '0;
-      y_strobe <= 1'b0;
     end else begin
       for (int index = 0; index < 7; index++) ring[index] <= ring[index + 1];
       ring[7] <= sample_ready ? result : ring[0];
-      y_strobe <= 1'b0;
-      if (sample_ready) begin
-        if (last) begin
-          y <= result[23:4];
-          y_strobe <= 1'b1;
-        end
-        if (tick == 4'd15) count <= count + 5'd1;
-      end
     end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) count <= '0;
+    else if (clear) count <= '0;
+    else if (sample_ready && tick == 4'd15) count <= count + 5'd1;
   end
 
 endmodule

@@ -16,8 +16,12 @@ module sadrctrim_mac (
   logic [44:0] multiplicand;
   logic [22:0] bits;
   logic        negate;
+  logic [44:0] sum;
 
   assign busy = |bits;
+
+  // one adder for both signs
+  assign sum = acc + (multiplicand ^ {45{negate}}) + 45'(negate);
 
   // one multiplier bit per clock, least significant first; sums wrap modulo 2^45
   always_ff @(posedge clk or negedge rst_n) begin
@@ -31,8 +35,8 @@ module sadrctrim_mac (
       bits <= multiplier;
       negate <= subtract;
       if (clear) acc <= '0;
-    end else if (busy) begin
-      if (bits[0]) acc <= negate ? acc - multiplicand : acc + multiplicand;
+    end else begin
+      if (bits[0]) acc <= sum;
       multiplicand <= multiplicand << 1;
       bits <= bits >> 1;
     end

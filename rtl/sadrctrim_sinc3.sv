@@ -25,6 +25,9 @@ module sadrctrim_sinc3 (
   assign comb2 = comb1 - delay2;
   assign comb3 = comb2 - delay3;
 
+  // A record start restarts the phase only. What the integrators and combs hold from before adds a
+  // polynomial of degree 2 to the third integral, which the three combs remove from the fourth sample on,
+  // and the first three samples reach only outputs that the variance discards.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       integral1 <= '0;
@@ -33,31 +36,30 @@ module sadrctrim_sinc3 (
       delay1 <= '0;
       delay2 <= '0;
       delay3 <= '0;
-      tick <= '0;
       sample <= '0;
-      sample_ready <= 1'b0;
-    end else if (clear) begin
-      integral1 <= '0;
-      integral2 <= '0;
-      integral3 <= '0;
-      delay1 <= '0;
-      delay2 <= '0;
-      delay3 <= '0;
-      tick <= '0;
-      sample <= '0;
-      sample_ready <= 1'b0;
     end else begin
       integral1 <= sum1;
       integral2 <= sum2;
       integral3 <= sum3;
-      tick <= tick + 4'd1;
       if (tick == 4'd15) begin
         delay1 <= sum3;
         delay2 <= comb1;
         delay3 <= comb2;
         sample <= comb3;
-        sample_ready <= 1'b1;
       end
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      tick <= '0;
+      sample_ready <= 1'b0;
+    end else if (clear) begin
+      tick <= '0;
+      sample_ready <= 1'b0;
+    end else begin
+      tick <= tick + 4'd1;
+      if (tick == 4'd15) sample_ready <= 1'b1;
     end
   end
 

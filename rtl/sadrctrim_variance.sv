@@ -14,8 +14,7 @@ module sadrctrim_variance #(
   output logic               mac_clear,
   output logic               mac_subtract,
   output logic               mac_from_acc,
-  output logic [44:0]        mac_operand,
-  output logic [22:0]        mac_multiplier,
+  output logic [22:0]        mac_value,
   output logic [21:0]        cost,
   output logic               cost_strobe
 );
@@ -43,29 +42,27 @@ module sadrctrim_variance #(
   assign magnitude = deviation[12] ? 13'(-deviation) : 13'(deviation);
   assign sum_magnitude = sum[22] ? 23'(-sum) : 23'(sum);
 
-  // requests to the shared multiply-accumulate, zero while idle
+  // requests to the shared multiply-accumulate, zero while idle; the value is the multiplier, and the
+  // multiplicand too unless the accumulator is
   always_comb begin
     mac_start = 1'b0;
     mac_clear = 1'b0;
     mac_subtract = 1'b0;
     mac_from_acc = 1'b0;
-    mac_operand = '0;
-    mac_multiplier = '0;
+    mac_value = '0;
     if (kept) begin
       mac_start = 1'b1;
       mac_clear = (count == COUNT_BITS'(DISCARD));
-      mac_operand = 45'(magnitude);
-      mac_multiplier = 23'(magnitude);
+      mac_value = 23'(magnitude);
     end else if (state == SCALE && !mac_busy) begin
       mac_start = 1'b1;
       mac_clear = 1'b1;
       mac_from_acc = 1'b1;
-      mac_multiplier = 23'(KEPT);
+      mac_value = 23'(KEPT);
     end else if (state == MEAN && !mac_busy) begin
       mac_start = 1'b1;
       mac_subtract = 1'b1;
-      mac_operand = 45'(sum_magnitude);
-      mac_multiplier = sum_magnitude;
+      mac_value = sum_magnitude;
     end
   end
 

@@ -56,7 +56,7 @@ module cal_tb;
   // taps from the RTL's generated table, itself checked against loop.design_fir by the unit tests
   logic [4:0]        tap_index;
   logic              tap_high;
-  logic signed [5:0] tap_half;
+  logic signed [4:0] tap_half;
   longint            taps [32];
 
   sadrctrim_fir_taps tap_table (.tap (tap_index), .high (tap_high), .half (tap_half));
