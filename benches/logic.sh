@@ -17,12 +17,13 @@ model=${LOGIC_MODEL:-model/sadrctrim_model.sv}
 if [ -f "$model" ]; then
   model_sources=("$model")
   model_define=()
-  echo "logic: modulator source $model"
+  echo "logic: modulator source $model, its own defaults with the search dither and thermal noise of loop/loop.py"
 else
   model_sources=(benches/logic/stand_in.sv)
   model_define=(-DSTAND_IN)
   echo "logic: $model is missing, modulator source is the loop stand-in benches/logic/stand_in.sv"
 fi
+printf 'search_dither 95e-6\ninput_noise 30e-6\n' > "$work/logic.params"
 rtl=(rtl/*.sv)
 
 compile() {
@@ -57,7 +58,7 @@ compile cal_short.vvp -DSHORT_RECORDS -DSTAND_IN benches/logic/cal_tb.sv benches
 compile reset.vvp benches/logic/reset_tb.sv "${rtl[@]}"
 
 # runs
-run cal.vvp cal_model.log +scenario=model
+run cal.vvp cal_model.log +scenario=model +params="$work/logic.params" +seed=1
 run cal_short.vvp cal_synthetic.log +scenario=synthetic
 run reset.vvp reset.log
 

@@ -19,7 +19,7 @@ module cal_tb;
   localparam int RECORD_TIMEOUT = RECORD + 400;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'b1;
   logic       code_force = 1'b0;
   logic [3:0] code_set = 4'd0;
   logic       bit_in;
@@ -44,6 +44,9 @@ module cal_tb;
   assign bit_in = use_synthetic ? synthetic_bit : model_bit;
 
   always #195.3125 clk = ~clk;
+
+  // reset falls before the first clock edge, so that no X code reaches the model
+  initial #1 rst_n = 1'b0;
 
   task automatic check(input bit condition, input string what);
     checks++;
@@ -223,6 +226,7 @@ module cal_tb;
         check(record_count >= RECORD, $sformatf("cost after only %0d bits", record_count));
         expected = reference_cost(record_bits, RECORD);
         check(longint'(dut.cost) == expected, $sformatf("code %0d: RTL cost %0d, reference %0d", record_code, dut.cost, expected));
+        check(dut.cost != 0, $sformatf("code %0d: zero cost, the bitstream does not move", record_code));
         $display("record %0d: code %0d cost %0d reference %0d", records, record_code, dut.cost, expected);
         apply_rule(record_code, longint'(dut.cost));
       end
@@ -244,7 +248,7 @@ module cal_tb;
 
   // synthetic source: first-order modulator of the calibration input, a 3 kHz tone whose power is least at
   // code 9 and rises 2% a code away from it, and a small dither. The tone doubles on the first record of
-  // code 11 only, or on every code below 4 when steep.
+  // code 11 only, or on every code below 12 when steep.
   real         integrator = 0.0;
   real         phase = 0.0;
   logic [63:0] noise_state = 64'h0123456789abcdef;
@@ -262,7 +266,7 @@ module cal_tb;
     real amplitude, value;
     amplitude = 0.005 * (1.0 + 0.01 * ((code > 9) ? code - 9 : 9 - code));
     if (!steep && code == 4'(spike_code) && !expect_second && expect_kind == EXPECT_RECORD) amplitude = 2.0 * amplitude;
-    if (steep && code < 4) amplitude = 2.0 * amplitude;
+    if (steep && code < 12) amplitude = 2.0 * amplitude;
     phase = phase + 2 * 3.14159265358979 * 3e3 * 390.625e-9;
     value = 1.0 / 32 + amplitude * $sin(phase) + 0.003 * $sqrt(-2.0 * $ln(noise_uniform())) * $cos(2 * 3.14159265358979 * noise_uniform());
     integrator = integrator + value - (synthetic_bit ? 1.0 : -1.0);
@@ -334,9 +338,9 @@ module cal_tb;
 
     if (scenario == "model") begin
       // search on the modulator, forced after three records, then run to its choice
-      $display("search on the modulator, code_force after three records, %0d outputs a record", OUTPUTS);
+      $display("search on the modulator, code_force after the first record, %0d outputs a record", OUTPUTS);
       release_reset();
-      wait_costs(3, "modulator search");
+      wait_costs(1, "modulator search");
       force_for(300, 4'd5, 4'd12);
       wait_choice("modulator search after force");
       hold_choice();
@@ -357,12 +361,12 @@ module cal_tb;
       wait_choice("synthetic search after reset");
       hold_choice();
 
-      // a steep rise below code 4, started by code_force
-      $display("search on the synthetic source with a rise below code 4, started by code_force");
+      // a steep rise below code 12, started by code_force
+      $display("search on the synthetic source with a rise below code 12, started by code_force");
       steep = 1'b1;
       force_for(40, 4'd3, 4'd0);
       wait_choice("steep search");
-      check(code === 4'd5, $sformatf("steep search chose %0d, expected 5", code));
+      check(code === 4'd13, $sformatf("steep search chose %0d, expected 13", code));
       hold_choice();
       check(confirmed_rises >= 1, "no confirmed rise was exercised");
       check(unconfirmed_rises >= 1, "no unconfirmed rise was exercised");

@@ -7,7 +7,7 @@ module measure_tb;
   localparam int WORDS = 1040;
 
   logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic        bit_in = 1'b0;
   logic [3:0]  code;
   logic        cal;
@@ -27,6 +27,7 @@ module measure_tb;
 
   // load the recording
   initial begin
+    #1 rst_n = 1'b0;
     for (int word = 0; word < WORDS; word++) words[word] = 'x;
     if (!$value$plusargs("bits=%s", path)) $fatal(1, "measure_tb: no +bits=FILE");
     $readmemh(path, words);

@@ -7,7 +7,7 @@ module reset_tb;
   localparam int CYCLES = 5000;
 
   logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic        code_force = 1'b0;
   logic [3:0]  code_set = 4'd9;
   logic        bit_in = 1'b0;
@@ -40,6 +40,7 @@ module reset_tb;
   endtask
 
   initial begin
+    #1 rst_n = 1'b0;
     $display("reset held for 4 cycles, released, then a second reset and code_force after %0d cycles", CYCLES);
     observe(4);
     rst_n = 1'b1;
