@@ -44,7 +44,7 @@ module sadrctrim_cal #(
 
   sadrctrim_variance #(.SAMPLES (RECORD_OUTPUTS)) variance (
     .clk, .rst_n, .clear (record_start), .y, .y_strobe,
-    .mac_busy, .mac_acc,
+    .mac_busy, .mac_high (mac_acc[44:17]),
     .mac_start (variance_start), .mac_clear (variance_clear), .mac_subtract (variance_subtract),
     .mac_from_acc, .mac_value (variance_value),
     .cost, .cost_strobe

@@ -9,7 +9,7 @@ module sadrctrim_variance #(
   input  logic signed [19:0] y,
   input  logic               y_strobe,
   input  logic               mac_busy,
-  input  logic [44:0]        mac_acc,
+  input  logic [27:0]        mac_high,
   output logic               mac_start,
   output logic               mac_clear,
   output logic               mac_subtract,
@@ -66,7 +66,7 @@ module sadrctrim_variance #(
     end
   end
 
-  // cost = (KEPT * sum of squares - sum^2) / 2^17, saturated
+  // cost = (KEPT * sum of squares - sum^2) / 2^17, saturated; mac_high is the accumulator over 2^17
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= DONE;
@@ -94,7 +94,7 @@ module sadrctrim_variance #(
         SCALE_WAIT: if (!mac_busy) state <= MEAN;
         MEAN: if (!mac_busy) state <= MEAN_WAIT;
         MEAN_WAIT: if (!mac_busy) begin
-          cost <= (|mac_acc[44:39]) ? '1 : mac_acc[38:17];
+          cost <= (|mac_high[27:22]) ? '1 : mac_high[21:0];
           cost_strobe <= 1'b1;
           state <= DONE;
         end
