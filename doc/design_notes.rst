@@ -309,7 +309,10 @@ Fingers merged by multiplicity
    (``signoff sim signoff/sadrctrim.toml integrator1 --corner typical``) then read 64.57 and 53.43 deg at
    code 15, against 64.6 and 53.4 deg with the fingers apart, and each run took 20 s against 33 s. A
    48-period modulator deck at typical took 393 CPU s against 667 s with the fingers apart, both under
-   the same load. The kit scales the threshold and mobility mismatch of an instance by 1/sqrt(m w l),
+   the same load. The density bench at typical (``signoff sim signoff/sadrctrim.toml density --corner
+   typical``, on a loaded machine) gave 0.0000, +0.4927, -0.4922 and +0.0313 FS in calibration mode,
+   the same four densities as with the fingers apart in the CI run of commit cf71a7c, with no bit edge
+   outside the decision window, at 8.9 CPU s per period. The kit scales the threshold and mobility mismatch of an instance by 1/sqrt(m w l),
    which is the statistics of the fingers' mean, while its width deviation is drawn once for the merged
    instance.
 
