@@ -34,8 +34,9 @@ vdd vdd 0 dc {vdd} ac {acsup}
 * settle the fallback operating point
 * When Newton and stepping fail (seen at slow_cold), ngspice finds the operating point by a transient.
 * It runs 500 us, as the DC path (5 MOhm with up to 12.5 pF) needs about 300 us to settle. Its own
-* shorter fallback stopped with "timestep too small" on the reduced extraction.
-optran 1 1 1 100n 500u 0
+* shorter fallback stopped with "timestep too small" on the reduced extraction, and so did this one
+* with the supplies switched on at once (two mismatch samples at slow_cold), so they ramp over 100 us.
+optran 1 1 1 100n 500u 100u
 
 set failed = 0
 set aclist = ( )
