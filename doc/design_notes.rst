@@ -334,8 +334,9 @@ Transient fallback on the extracted netlist
    where Newton and stepping fail (the limit-off bench's two integrators at typical, the integrator bench
    at slow_cold). Every deck that places the first integrator with its 5 MOhm DC paths takes the
    explicit 500 us fallback. With it the limit-off bench now also finds its operating point at slow_cold.
-   With the fingers merged, the fallback with the supplies switched on at once stopped with "timestep too
-   small" in two PSRR mismatch samples at slow_cold (6 and 14, the bench hung in the second until its
-   30-minute time-out, ``signoff sim signoff/sadrctrim.toml psrr --corner slow_cold``). A fallback that
+   With the fingers merged, the fallback with the supplies switched on at once failed in two PSRR
+   mismatch samples at slow_cold (``signoff sim signoff/sadrctrim.toml psrr --corner slow_cold``). In
+   sample 6 it stopped with "timestep too small" and then hung, and sample 14 hung, until the bench's
+   30-minute time-out. A fallback that
    ramps the supplies over its first 100 us found both (56.81 and 54.65 dB, rerun of the two decks), so
    the PSRR deck uses it, as the offset deck already did. The other 14 samples gave 55.34 to 58.76 dB.
