@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/sadrctrim.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists run test unit signoff loop accuracy crossings clean
+.PHONY: all setup netlists run test unit signoff loop accuracy crossings flow clean
 
 all: netlists layout
 
@@ -92,3 +92,12 @@ build/layout/integrator1_reduced.spice: build/layout/integrator1.gds build/layou
 # picture of the layout for the documentation
 doc/integrator1_layout.png: build/layout/integrator1.gds layout/picture.py
 	$(KLAYOUT_PYTHON) layout/picture.py $< $@
+
+# Calibration logic through the kit's OpenROAD flow, then its layout picture
+.PHONY: flow
+
+flow:
+	python3 flow/run.py
+
+doc/calibration_logic_layout.png: build/flow/results/ihp-sg13g2/sadrctrim_cal/base/6_final.gds flow/picture.py
+	$(KLAYOUT_PYTHON) flow/picture.py $< $@
