@@ -30,5 +30,5 @@ view.zoom_fit()
 
 # Keep the picture small
 target.parent.mkdir(parents=True, exist_ok=True)
-view.save_image(str(target), 800, 800)
+view.save_image(str(target), 640, 640)
 print(f"picture: {target}, {target.stat().st_size // 1024} kB")
