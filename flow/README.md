@@ -41,3 +41,7 @@ The clock tree is built with clusters of 8 sinks at most, because the Liberty fa
 The modulator's bit changes between a few ns and 30 ns after the sampling edge, so bit_in is given 2 ns minimum and 40 ns maximum input delay. The reset and the trim controls (code_force, code_set) and every output are given 20% of the period.
 
 The flow runs with 2 threads in every tool, because CI runs it beside single-thread ngspice jobs.
+
+## Run time
+
+On this machine one run of the logic (5,578 cells after synthesis, 613 of them registers) took 23 minutes of wall time and 40 minutes of CPU time on 2 threads. Detailed routing takes 78% of the CPU time. Its first three iterations clear about 1,600 spacing and short violations on Metal2, and its pin access is computed twice (once more in global routing), about 3.5 CPU-minutes each. Run time grows with the cell count.
