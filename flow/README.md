@@ -44,4 +44,4 @@ The flow runs with 2 threads in every tool, because CI runs it beside single-thr
 
 ## Run time
 
-On this machine one run of the logic (5,578 cells after synthesis, 613 of them registers) took 23 minutes of wall time and 40 minutes of CPU time on 2 threads. Detailed routing takes 78% of the CPU time. Its first three iterations clear about 1,600 spacing and short violations on Metal2, and its pin access is computed twice (once more in global routing), 3.2 and 3.5 CPU-minutes. Run time grows with the cell count.
+On this machine one run of the logic (5,010 cells after synthesis, about 590 of them registers) took 15 minutes of wall time and 26 minutes of CPU time on 2 threads. Detailed routing takes 75% of the CPU time. Its first three iterations clear about 1,500 spacing and short violations on Metal2, and its pin access is computed twice (once more in global routing), 2.2 and 2.7 CPU-minutes. Run time grows with the cell count.
