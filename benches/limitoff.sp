@@ -70,6 +70,10 @@ if abs(v(rin_top) - 1) > 1e-6 or abs(i(vrin_top) + i(vrin_bot)) > 1e-3*abs(i(vri
   echo "limitoff: operating point is not DC"
   set failed = 1
 end
+if $failed = 1
+  * Stop here: every later analysis would take the same fallback and fail the same way.
+  quit 1
+end
 let rin = 0.4/i(vrin_bot)
 set rinv = "$&rin"
 
