@@ -2,6 +2,7 @@
 # Modulator transient benches
 
 import argparse
+import importlib.util
 import os
 import subprocess
 import sys
@@ -174,6 +175,14 @@ def run_density(folder):
     print(f"edges_outside = {sum(result['edges'] for result in results.values())}")
     print(f"settle_change_fs = {settle_change:.6f}")
     print_cost(results, periods)
+
+    # model against transistors at typical, for the agreement row (benches/model.py)
+    if os.environ["SIGNOFF_CORNER"] == "typical":
+        spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+        model_bench = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(model_bench)
+        transistor = {0.0: densities["zero"], 0.5: densities["plus"], -0.5: densities["minus"]}
+        print(f"agreement_fs = {model_bench.agreement(folder / 'model', transistor):.6f}")
 
 
 def run_overload(folder):

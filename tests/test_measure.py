@@ -8,7 +8,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from sadrctrim import bits_at, crossings, decimate, density, edges_outside, read_wrdata, sinc3, sndr_db, variance  # noqa: E402
+from sadrctrim import bits_at, bits_from_text, crossings, decimate, density, edges_outside, read_wrdata, sinc3, sndr_db, variance  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 FS = 2.56e6
@@ -272,3 +272,61 @@ def test_crossings_by_direction():
     assert np.allclose(crossings(times, values, 0.6, rising=True), [edges[0], edges[2]], atol=1e-15)
     assert np.allclose(crossings(times, values, 0.6, rising=False), [edges[1]], atol=1e-15)
     assert np.allclose(crossings(times, values, 0.6), edges, atol=1e-15)
+
+
+# SNDR and variance: known answers, signs and truncated records
+
+def test_sndr_known_answer_catches_a_factor_of_two():
+    count = 2**15
+    amplitude, noise_rms = 0.5, 2e-3
+    samples = tone_with_noise(amplitude, noise_rms, count, seed=11)
+    in_band = noise_rms**2 * (BAND - 4 * FS / count) / (FS / 2)
+    expected = 10 * math.log10((amplitude**2 / 2) / in_band)
+
+    # twice the noise power is 3 dB, so 1 dB of tolerance tells them apart
+    assert near(sndr_db(samples, FS, BAND, 101 * FS / count), expected, 1.0)
+    doubled = tone_with_noise(amplitude, noise_rms * math.sqrt(2), count, seed=11)
+    assert near(sndr_db(doubled, FS, BAND, 101 * FS / count), expected - 3.01, 1.0)
+
+
+def test_sndr_ignores_the_sign_of_the_record():
+    samples = tone_with_noise(0.5, 1e-3)
+    tone_hz = 101 * FS / samples.size
+    assert near(sndr_db(-samples, FS, BAND, tone_hz), sndr_db(samples, FS, BAND, tone_hz), 1e-9)
+
+
+def test_sndr_is_signal_over_noise():
+    # a louder tone over the same noise must read higher, never lower
+    quiet = tone_with_noise(0.05, 1e-3, seed=2)
+    loud = tone_with_noise(0.5, 1e-3, seed=2)
+    tone_hz = 101 * FS / quiet.size
+    assert near(sndr_db(loud, FS, BAND, tone_hz) - sndr_db(quiet, FS, BAND, tone_hz), 20.0, 0.5)
+
+
+def test_sndr_refuses_a_truncated_record():
+    samples = tone_with_noise(0.5, 1e-3)
+    with raises("truncated"):
+        sndr_db(samples[:-1], FS, BAND, 101 * FS / samples.size, count=samples.size)
+    with raises("too short"):
+        sndr_db(samples[:1000], FS, BAND, 1e3)
+
+
+def test_variance_sign_of_the_mean_term():
+    # mean square minus squared mean: a constant record has none, a swapped sign would give twice its square
+    assert near(variance(np.full(20, 3.0), 4), 0.0, 1e-12)
+    assert near(variance(-np.tile([1.0, 3.0], 10), 2), 1.0, 1e-12)
+
+
+def test_variance_refuses_a_truncated_record():
+    record = np.tile([1.0, 3.0], 50)
+    assert near(variance(record, 4, count=100), 1.0, 1e-12)
+    with raises("truncated"):
+        variance(record[:-3], 4, count=100)
+
+
+def test_bit_records_from_text():
+    assert bits_from_text("0110\n", 4).tolist() == [-1, 1, 1, -1]
+    with raises("truncated"):
+        bits_from_text("011", 4)
+    with raises("garbled"):
+        bits_from_text("01x1", 4)

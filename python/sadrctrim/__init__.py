@@ -2,6 +2,7 @@
 
 from .measure import (
     bits_at,
+    bits_from_text,
     crossings,
     decimate,
     density,
@@ -15,6 +16,7 @@ from .measure import (
 
 __all__ = [
     "bits_at",
+    "bits_from_text",
     "crossings",
     "decimate",
     "density",

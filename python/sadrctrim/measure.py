@@ -129,13 +129,16 @@ def blackman_harris(count):
     return 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
 
 
-def sndr_db(samples, fs, band, tone_hz, low_bin=4, lobe=4):
+def sndr_db(samples, fs, band, tone_hz, low_bin=4, lobe=4, count=None):
     """Signal to noise and distortion ratio in dB from 0 to band with a tone at tone_hz.
 
     The tone's bins are its nearest bin +-lobe. Noise and distortion are every other bin
-    from low_bin up to band. Bins below low_bin hold the window's DC lobe.
+    from low_bin up to band. Bins below low_bin hold the window's DC lobe. With count, a
+    record of any other length is refused as truncated.
     """
     samples = np.asarray(samples, dtype=float)
+    if count is not None and samples.shape != (count,):
+        raise ValueError(f"record of {samples.size} samples, expected {count} (truncated)")
     if samples.ndim != 1 or samples.size < 1024:
         raise ValueError(f"record of {samples.size} samples is too short, need 1024")
     if np.isnan(samples).any():
@@ -184,12 +187,27 @@ def decimate(bits, taps, cic_ratio=16, fir_ratio=4):
     return fir_decimate(sinc3(bits, cic_ratio), taps, fir_ratio)
 
 
-def variance(record, discard):
-    """Mean square minus squared mean of a decimated record after discard samples (per column)."""
+def variance(record, discard, count=None):
+    """Mean square minus squared mean of a decimated record after discard samples (per column).
+
+    With count, a record of any other length is refused as truncated.
+    """
     record = np.asarray(record, dtype=float)
+    if count is not None and record.shape[0] != count:
+        raise ValueError(f"record of {record.shape[0]} samples, expected {count} (truncated)")
     if record.shape[0] < discard + 2:
         raise ValueError(f"record of {record.shape[0]} samples, need more than {discard + 1}")
     if np.isnan(record).any():
         raise ValueError("NaN in record")
     kept = record[discard:]
     return np.mean(kept**2, axis=0) - np.mean(kept, axis=0) ** 2
+
+
+def bits_from_text(line, count):
+    """A record of count bits written as the characters 0 and 1, as +1 and -1."""
+    line = line.strip()
+    if len(line) != count:
+        raise ValueError(f"bit record of {len(line)} characters, expected {count} (truncated)")
+    if line.strip("01"):
+        raise ValueError("bit record holds characters other than 0 and 1 (garbled)")
+    return np.frombuffer(line.encode(), np.uint8).astype(np.int8) * 2 - 97

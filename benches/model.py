@@ -1,0 +1,715 @@
+#!/usr/bin/env python3
+# Model bench
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "loop"))
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+
+import loop  # noqa: E402
+from decks import CODES, INTEGRATOR, LIMIT, LOOP, OTA2  # noqa: E402
+from sadrctrim import measure  # noqa: E402
+
+PERIOD = loop.PERIOD
+FS_HZ = loop.FS_HZ
+BAND_HZ = loop.BAND_HZ
+FULL_SCALE = loop.FULL_SCALE
+CODE_COUNT = loop.CODES
+RECORD = loop.SEARCH_COUNT
+DISCARD = 13
+LONG_FACTOR = 4
+SEEDS = 8
+LONG_SEED_OFFSET = 1000
+TONE_DBFS = -6.0
+TONE_PERIODS = 2**17
+TONE_SETTLE = 4096
+SWEEP_DBFS = (-20, -12, -9, -6, -4, -3, -2, -1)
+SPICE_WORKERS = 4
+MODEL = ROOT / "model" / "sadrctrim_model.sv"
+TESTBENCH = ROOT / "benches" / "model" / "model_tb.sv"
+LOGIC = ROOT / "rtl" / "sadrctrim_cal.sv"
+
+# circuit names and sizes read from the netlist
+SAMPLING_SIDE = "integrator2"
+SUMMER = "summer"
+
+# the static DAC state of the first integrator's decks and its balancing input
+DAC_BIT = 1
+BALANCE = 0.4
+
+# v1 levels of the loop deck
+TOGGLES = 11
+SETTLE_TOGGLES = 4
+RAMP = 16
+RAMP_SPAN = 0.8e-3
+STEP_AT = 100e-9
+BIT_DELAY = 150e-9
+
+# devices whose noise reaches the input through the DAC current, so the bit multiplies it
+DAC_NOISE = re.compile(r"\.x(ref|dac|bias)\.")
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def cores():
+    return max(1, min(len(os.sched_getaffinity(0)), os.cpu_count() or 1))
+
+
+# ngspice runs
+
+def run_spice(path):
+    """Run one single-thread ngspice deck in its own folder; return its log text and CPU seconds."""
+    folder = path.parent
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise RuntimeError(f"{path}: ngspice exited with {os.waitstatus_to_exitcode(status)}")
+    for fault in ("Timestep too small", "simulation(s) aborted", "no such vector", "failed!"):
+        if fault in text:
+            raise RuntimeError(f"{path}: ngspice reports '{fault}'; see {folder / 'ngspice.log'}")
+    return text, cpu
+
+
+def figures(text):
+    """The "name = number" lines of a log."""
+    found = {}
+    for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+|-?nan)\s*$", text, flags=re.MULTILINE):
+        number = float(value)
+        if math.isnan(number):
+            raise RuntimeError(f"{name} is not a number")
+        found[name] = number
+    return found
+
+
+def need(found, name, deck):
+    if name not in found:
+        raise RuntimeError(f"{deck}: no figure {name}")
+    return found[name]
+
+
+def v1_wave(toggles, ramp):
+    """PWL of a loop deck's v1: toggles of +-2 mV, then a staircase ramp, one level per period."""
+    points = [(0.0, -2e-3)]
+    levels = [2e-3 * (1 if k % 2 == 0 else -1) for k in range(toggles)]
+    levels += list(np.linspace(-RAMP_SPAN, RAMP_SPAN, ramp))
+    previous = -2e-3
+    for k, value in enumerate(levels):
+        edge = STEP_AT + k * PERIOD
+        points += [(edge, previous), (edge + 1e-9, value)]
+        previous = value
+    stop = STEP_AT + len(levels) * PERIOD + 250e-9
+    points.append((stop, previous))
+    return " ".join(f"{t:.6e} {v:.6e}" for t, v in points), stop, levels
+
+
+def write_decks(folder):
+    """One folder per block deck; returns their paths."""
+    vdd = os.environ["SIGNOFF_VDD"]
+    common = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "balance": BALANCE, "bit": DAC_BIT}
+    toggle_wave, toggle_stop, _ = v1_wave(TOGGLES, 0)
+    ramp_wave, ramp_stop, _ = v1_wave(SETTLE_TOGGLES, RAMP)
+    texts = {
+        "integrator": INTEGRATOR.format(**common),
+        "codes_low": CODES.format(codes=" ".join(str(code) for code in range(0, 16, 2)), **common),
+        "codes_high": CODES.format(codes=" ".join(str(code) for code in range(1, 16, 2)), **common),
+        "loop": LOOP.format(v1_wave=toggle_wave, stop=f"{toggle_stop:.6e}", tmax="100p", **common),
+        "offset": LOOP.format(v1_wave=ramp_wave, stop=f"{ramp_stop:.6e}", tmax="200p", **common),
+        "ota2": OTA2.format(**common),
+        "limit": LIMIT.format(**common),
+    }
+    paths = {}
+    for name, text in texts.items():
+        (folder / name).mkdir(parents=True, exist_ok=True)
+        path = folder / name / f"{name}.sp"
+        path.write_text(text)
+        paths[name] = path
+    say(f"model: {len(paths)} block decks at {os.environ['SIGNOFF_CORNER']}, {vdd} V, {os.environ['SIGNOFF_TEMP']} C")
+    return paths
+
+
+# block figures
+
+def netlist_caps(netlist, cell):
+    """Area of each cap_cmim instance of a subcircuit, by instance name."""
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise RuntimeError(f"{netlist}: no subcircuit {cell}")
+    caps = {}
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if len(fields) > 3 and fields[3] == "cap_cmim":
+            size = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
+            width = float(size["w"].rstrip("u"))
+            length = float(size["l"].rstrip("u"))
+            caps[fields[0].upper()] = width * length * float(size.get("m", "1")) * 1e-12
+    return caps
+
+
+def ota1_transfer(path):
+    """Gain at zero swing, gain compression and output range from the servo's sweep of v1."""
+    target, values = measure.read_wrdata(path)
+    v1, vg = values[:, 0], values[:, 1]
+    followed = np.abs(v1 - target) < 0.01
+    if followed.sum() < 20 or not followed[np.argmin(np.abs(target))]:
+        raise RuntimeError(f"{path}: v1 does not follow the servo's target around zero")
+
+    # output range: the widest span around zero where v1 still follows the target
+    centre = int(np.argmin(np.abs(target)))
+    high = centre
+    while high + 1 < target.size and followed[high + 1]:
+        high += 1
+    low = centre
+    while low > 0 and followed[low - 1]:
+        low -= 1
+    swing = min(v1[high], -v1[low])
+
+    # fit vg = v1 (1 + c v1^2) / A within +-0.5 V
+    inside = np.arange(low, high + 1)
+    inside = inside[np.abs(v1[inside]) <= min(0.5, 0.9 * swing)]
+    x = v1[inside]
+    y = vg[inside] - np.interp(0.0, v1[low:high + 1], vg[low:high + 1])
+    basis = np.stack([x, x**3], axis=1)
+    (inverse, cubic), *_ = np.linalg.lstsq(basis, y, rcond=None)
+    if inverse <= 0:
+        raise RuntimeError(f"{path}: OTA1's input does not follow its output")
+    return 1 / inverse, max(cubic / inverse, 0.0), swing
+
+
+def limit_level(path):
+    """v1 at half the limit's full current, mean of both signs."""
+    _, values = measure.read_wrdata(path)
+    vdiff, ilim = values[:, 0], values[:, 1]
+    full_pos = np.interp(0.66, vdiff, ilim)
+    full_neg = np.interp(-0.66, vdiff, ilim)
+    if full_pos < 4.5e-6 or full_neg > -4.5e-6:
+        raise RuntimeError(f"{path}: limit current below 4.5 uA ({full_pos:.3g}, {full_neg:.3g} A)")
+    positive = measure.crossings(vdiff, ilim, full_pos / 2, rising=True)
+    negative = measure.crossings(vdiff, ilim, full_neg / 2, rising=True)
+    if positive.size == 0 or negative.size == 0:
+        raise RuntimeError(f"{path}: limit current never reaches half its full value")
+    return (positive[-1] - negative[0]) / 2
+
+
+def sampled_record(path, vdd, toggles, ramp):
+    """Times, DAC current, and v1 and the decided bit at each sampling instant of a loop deck."""
+    times, values = measure.read_wrdata(path)
+    bit, phi, v1, idac = values.T
+    _, _, levels = v1_wave(toggles, ramp)
+    instants = measure.crossings(times, phi, vdd / 2, rising=False)
+    instants = instants[instants > STEP_AT + 1e-9][: len(levels)]
+    if instants.size < len(levels):
+        raise RuntimeError(f"{path}: {instants.size} sampling instants, need {len(levels)}")
+    sampled = np.interp(instants, times, v1)
+    decided = np.interp(instants + BIT_DELAY, times, bit) > vdd / 2
+    return times, idac, instants, sampled, decided
+
+
+def loop_timing(path, vdd, toggles=TOGGLES, ramp=0):
+    """Loop delay, DAC edge asymmetry and the DAC current from a deck whose v1 toggles after start-up."""
+    times, idac, instants, _, decided = sampled_record(path, vdd, toggles, ramp)
+
+    # delay from each sampling instant to the DAC current's mid crossing, toggling periods after start-up
+    state = np.interp(instants + BIT_DELAY, times, idac)
+    delays = []
+    for k in range(4, toggles):
+        middle = (state[k - 1] + state[k]) / 2
+        window = (times > instants[k]) & (times < instants[k] + PERIOD / 2)
+        cross = measure.crossings(times[window], idac[window], middle)
+        if cross.size == 0:
+            raise RuntimeError(f"{path}: DAC did not switch after sampling instant {k}")
+        delays.append(cross[0] - instants[k])
+    delay = max(delays)
+
+    # charge over two toggling periods against one period of full current: zero for equal edges
+    toggling = decided[4:toggles]
+    if toggling.all() or not toggling.any():
+        raise RuntimeError(f"{path}: the bit did not follow the toggling v1")
+    plus = np.mean([state[k] for k in range(4, toggles) if decided[k]])
+    minus = np.mean([state[k] for k in range(4, toggles) if not decided[k]])
+    if np.sign(plus) == np.sign(minus):
+        raise RuntimeError(f"{path}: the DAC current does not change sign with the bit")
+    window = (times >= instants[5]) & (times <= instants[9])
+    charge = np.trapezoid(idac[window], times[window])
+    full = (plus - minus) / 2
+    asymmetry = (charge / (4 * PERIOD)) / full * 2
+    return delay, asymmetry, abs(full)
+
+
+def comparator_offset(path, vdd, toggles=SETTLE_TOGGLES, ramp=RAMP):
+    """Offset at the comparator in v1 terms: minus the v1 where the ramp's decisions turn from -1 to +1."""
+    _, _, _, sampled, decided = sampled_record(path, vdd, toggles, ramp)
+    ramp_v1 = sampled[toggles:]
+    ramp_bits = decided[toggles:]
+    if ramp_bits[0] or not ramp_bits[-1]:
+        raise RuntimeError(f"{path}: the ramp of +-{RAMP_SPAN * 1e3:.1f} mV does not cross the comparator's threshold")
+    first = int(np.argmax(ramp_bits))
+    threshold = (ramp_v1[first - 1] + ramp_v1[first]) / 2
+    wrong = int(np.count_nonzero(~ramp_bits[first:]))
+    return -threshold, wrong
+
+
+def noise_split(text, spectrum_path):
+    """In-band input-referred noise from the noise2 totals, by device, with its flicker part.
+
+    Returns the total, a dict of device: (total, flicker) and the white density from 10 to 20 kHz.
+    """
+    total = need(figures(text), "inoise_total", "integrator")
+    entries = {}
+    for name, value in re.findall(r"^inoise_total_(.+?) = (\S+)$", text, flags=re.MULTILINE):
+        entries.setdefault(name, []).append(float(value))
+    names = sorted(entries, key=len)
+    devices = {}
+    for name in names:
+        if any(name.startswith(device + "_") for device in devices):
+            continue
+        flicker = [value for other, values in entries.items() if other.startswith(name + "_")
+                   and re.search(r"flicker|1overf|1/f", other) for value in values]
+        devices[name] = (max(entries[name]), math.sqrt(sum(value**2 for value in flicker)))
+    if not devices:
+        raise RuntimeError("integrator: no noise contributions in the log")
+    spectrum_f, spectrum = measure.read_wrdata(spectrum_path)
+    white = float(np.median(spectrum[(spectrum_f >= 10e3) & (spectrum_f <= 20e3)]))
+    return total, devices, white
+
+
+def spectrum_fit(path):
+    """In-band white and flicker powers (V^2) of the input-referred spectrum, fitted as W + K/f."""
+    frequency, density = measure.read_wrdata(path)
+    inside = (frequency >= 20) & (frequency <= BAND_HZ)
+    basis = np.stack([np.ones(inside.sum()), 1 / frequency[inside]], axis=1)
+    (white, knee), *_ = np.linalg.lstsq(basis, density[inside] ** 2, rcond=None)
+    white, knee = max(white, 0.0), max(knee, 0.0)
+    return white * (BAND_HZ - 20), knee * math.log(BAND_HZ / 20)
+
+
+def block_parameters(folder):
+    """Run every block deck at the corner and return the model's parameters with the CPU seconds."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    paths = write_decks(folder)
+    workers = max(1, min(SPICE_WORKERS, cores(), len(paths)))
+    say(f"model: running {len(paths)} ngspice decks, {workers} at a time")
+    with ThreadPoolExecutor(workers) as pool:
+        outcomes = dict(zip(paths, pool.map(run_spice, paths.values())))
+    cpu = sum(spent for _, spent in outcomes.values())
+    for name, (_, spent) in outcomes.items():
+        say(f"  {name}: {spent:.1f} CPU s")
+    found = {name: figures(text) for name, (text, _) in outcomes.items()}
+
+    # first integrator at code 7
+    integrator = found["integrator"]
+    v1dc = need(integrator, "op_v1", "integrator")
+    v1cm = need(integrator, "op_v1cm", "integrator")
+    say(f"  operating point: v1 {v1dc * 1e3:+.2f} mV differential, common mode {v1cm * 1e3:+.2f} mV from vcm")
+    if abs(v1dc) > 0.05 or abs(v1cm) > 0.05:
+        raise RuntimeError("integrator: v1 is not within 50 mV of vcm")
+    ota1_gain = 10 ** (need(integrator, "ota1_gain_db", "integrator") / 20)
+    ota1_gbw = need(integrator, "ota1_gbw_hz", "integrator")
+    large_gain, compression, swing = ota1_transfer(folder / "integrator" / "transfer.txt")
+    taus = {}
+    for name in ("codes_low", "codes_high"):
+        for key, value in found[name].items():
+            taus[int(key.split("_")[1])] = value
+    if sorted(taus) != list(range(CODE_COUNT)):
+        raise RuntimeError(f"codes: tau of codes {sorted(taus)} only")
+    tau7 = need(integrator, "tau7_s", "integrator")
+
+    # noise
+    text = outcomes["integrator"][0]
+    total, devices, white = noise_split(text, folder / "integrator" / "noise_spectrum.txt")
+    white_power, flicker_power = spectrum_fit(folder / "integrator" / "noise_spectrum.txt")
+    squares = sum(value**2 for value, _ in devices.values())
+    dac_share = sum(value**2 for name, (value, _) in devices.items() if DAC_NOISE.search(name)) / squares
+    flicker_dac = math.sqrt(dac_share) * total
+    additive = math.sqrt(max(total**2 - flicker_dac**2, 0.0))
+
+    # DAC, calibration cell and limit
+    limits = found["limit"]
+    idac_r = (need(limits, "idac_r_1", "limit") + need(limits, "idac_r_0", "limit")) / 2
+    cal_ratio = abs(need(limits, "cal_ratio_1", "limit") + need(limits, "cal_ratio_0", "limit")) / 2
+    level = limit_level(folder / "limit" / "limit.txt")
+
+    # loop timing and comparator
+    delay, asymmetry, idac_loop = loop_timing(folder / "loop" / "loop.txt", vdd)
+    offset, wrong = comparator_offset(folder / "offset" / "loop.txt", vdd)
+    ota2_gain = 10 ** (need(found["ota2"], "ota2_gain_db", "ota2") / 20)
+
+    # ratios of drawn capacitors
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    summer = netlist_caps(netlist, SUMMER)
+    second = netlist_caps(netlist, SAMPLING_SIDE)
+    b2_over_b1 = summer["XC2"] / summer["XC1"]
+    k2 = second["XC1"] / second["XC3"]
+
+    # comparator noise: kT/C of both summing capacitors per side, referred to v1 (an estimate)
+    boltzmann_t = 1.380649e-23 * (273.15 + float(os.environ["SIGNOFF_TEMP"]))
+    cap_per_m2 = 1.5e-3
+    summing = (summer["XC1"] + summer["XC2"]) * cap_per_m2
+    comparator_noise = math.sqrt(2 * boltzmann_t / summing) * summing / (summer["XC1"] * cap_per_m2)
+
+    params = {
+        "period": PERIOD,
+        "full_scale": FULL_SCALE,
+        "band": BAND_HZ,
+        "idac_r": idac_r,
+        "cal_ratio": cal_ratio,
+        "cal_isolation": 10 ** (-90 / 20),
+        "loop_delay": delay / PERIOD,
+        "asymmetry": asymmetry,
+        "ota1_gain": ota1_gain,
+        "ota1_gbw": ota1_gbw,
+        "ota1_compression": compression,
+        "ota1_range": swing,
+        "ota2_gain": ota2_gain,
+        "k2": k2,
+        "b1": 1.0,
+        "b2": b2_over_b1,
+        "resonator": loop.R_INPUT / (float(loop_ratio("resonator", "rg_equivalent_mohm")) * 1e6),
+        "limit_level": level,
+        "offset": offset,
+        "comparator_noise": comparator_noise,
+        "input_noise": additive,
+        "dac_noise": flicker_dac,
+        # assumed corner of the noise on Idac R (flicker-like), not simulated
+        "dac_corner": 2e3,
+        "search_dither": 0.0,
+    }
+    for code in range(CODE_COUNT):
+        params[f"tau_{code}"] = taus[code]
+
+    # report
+    say(f"  OTA1: {20 * math.log10(ota1_gain):.1f} dB at 10 Hz, {20 * math.log10(large_gain):.1f} dB from the DC sweep, "
+        f"GBW {ota1_gbw / 1e6:.1f} MHz, linear to +-{swing:.3f} V, gain compression {compression:.3f} /V^2")
+    say(f"  tau: code 7 {taus[7] * 1e6:.4f} us ({tau7 * 1e6:.4f} us in the noise deck), code 0 {taus[0] * 1e6:.4f} us, code 15 {taus[15] * 1e6:.4f} us")
+    say(f"  DAC: Idac R {idac_r:.4f} V, calibration cell {cal_ratio:.5f} Idac, loop delay {delay * 1e9:.2f} ns "
+        f"({delay / PERIOD:.2%} of T), edge asymmetry {asymmetry:+.2e} of Idac T, {idac_loop * 1e6:.3f} uA in the loop deck")
+    say(f"  OTA2 {20 * math.log10(ota2_gain):.1f} dB, k2 {k2:.4f}, b2/b1 {b2_over_b1:.4f}, limit {level:.4f} V ({level / idac_r:.4f} Idac R)")
+    say(f"  comparator: offset {offset * 1e6:+.1f} uV at v1, {wrong} late flips on the ramp, noise {comparator_noise * 1e6:.1f} uV rms (kT/C estimate)")
+    say(f"  noise (.noise, 20 Hz to 20 kHz, static DAC state bit={DAC_BIT}, an estimate): {total * 1e6:.1f} uV rms at the input; "
+        f"fit W + K/f: white {math.sqrt(white_power) * 1e6:.1f} uV, flicker {math.sqrt(flicker_power) * 1e6:.1f} uV; "
+        f"{white * 1e9:.0f} nV/rtHz median from 10 to 20 kHz; reference, DAC and bias devices {dac_share:.1%} of the power")
+    say(f"  model noise: {additive * 1e6:.1f} uV rms added white at the input, {flicker_dac * 1e6:.1f} uV from the reference, "
+        f"DAC and bias devices moving Idac R, so multiplied by the bit")
+    say("  largest noise contributions, share of the in-band input noise power:")
+    for name, (value, flicker) in sorted(devices.items(), key=lambda item: -item[1][0])[:12]:
+        say(f"    {name:42s} {value * 1e6:7.1f} uV  {value**2 / squares:6.1%}  flicker {flicker * 1e6:6.1f} uV")
+    say(f"noise_uv = {total * 1e6:.2f}")
+    say(f"noise_white_uv = {math.sqrt(white_power) * 1e6:.2f}")
+    return params, cpu
+
+
+def loop_ratio(section, key):
+    text = (ROOT / "loop" / "ratios.toml").read_text()
+    block = re.search(rf"^\[{section}\](.*?)(^\[|\Z)", text, flags=re.MULTILINE | re.DOTALL)
+    if not block:
+        raise RuntimeError(f"loop/ratios.toml: no [{section}]")
+    match = re.search(rf"^{key} = (\S+)", block.group(1), flags=re.MULTILINE)
+    if not match:
+        raise RuntimeError(f"loop/ratios.toml: no {key} in [{section}]")
+    return match.group(1)
+
+
+def write_params(params, path):
+    path.write_text("".join(f"{name} {value:.9g}\n" for name, value in params.items()))
+
+
+# model runs
+
+def build_model(folder, with_logic):
+    """Verilate the model and its bench top once; returns the executable."""
+    objects = folder / ("obj_logic" if with_logic else "obj_model")
+    sources = [str(TESTBENCH), str(MODEL)]
+    options = []
+    if with_logic:
+        sources.append(str(LOGIC))
+        options.append("-DWITH_LOGIC")
+    command = ["verilator", "--binary", "-O3", "--top-module", "model_tb", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "-Mdir", str(objects), *options, *sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError("verilator failed:\n" + result.stderr[-3000:])
+    return objects / "Vmodel_tb"
+
+
+def run_model(executable, folder, name, schedule, seed, params, amplitude=0.0, dc=0.0, tone_hz=1e3):
+    """One single-thread model run over a schedule of (code, cal, periods); returns its bit lines and counts."""
+    schedule_path = folder / f"{name}.schedule"
+    bits_path = folder / f"{name}.bits"
+    schedule_path.write_text("".join(f"{code} {cal} {periods}\n" for code, cal, periods in schedule))
+    command = [str(executable), f"+params={params}", f"+schedule={schedule_path}", f"+bits={bits_path}",
+               f"+seed={seed}", f"+amplitude={amplitude:.9g}", f"+dc={dc:.9g}", f"+tone_hz={tone_hz:.9g}"]
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    if os.waitstatus_to_exitcode(status) != 0 or "periods " not in output:
+        raise RuntimeError(f"model run {name} failed:\n{output[-2000:]}")
+    counts = {key: float(value) for key, value in re.findall(r"^(periods|limit_count|clip_count|v1_peak|v2_peak) (\S+)$", output, flags=re.MULTILINE)}
+    counts["cpu_s"] = usage.ru_utime + usage.ru_stime
+    lines = bits_path.read_text().split()
+    if len(lines) != len(schedule):
+        raise RuntimeError(f"model run {name}: {len(lines)} bit records for {len(schedule)} steps")
+    records = [measure.bits_from_text(line, periods) for line, (_, _, periods) in zip(lines, schedule)]
+    steps = [int(value) for value in re.findall(r"^step_limit (\d+)$", output, flags=re.MULTILINE)]
+    if len(steps) != len(schedule):
+        raise RuntimeError(f"model run {name}: {len(steps)} limit counts for {len(schedule)} steps")
+    return records, counts, steps
+
+
+def cost(bits):
+    """Calibration measure P (V^2) of one record from a cleared decimator."""
+    samples = measure.decimate(bits, TAPS, loop.CIC_RATIO, loop.FIR_RATIO)
+    expected = len(bits) // (loop.CIC_RATIO * loop.FIR_RATIO)
+    return float(measure.variance(samples, DISCARD, count=expected)) * FULL_SCALE**2
+
+
+TAPS = loop.design_fir(loop.FIR_TAPS)
+
+
+def search_schedule(restart_at=None):
+    """Two records of every code from 15 down to 0 in calibration mode, each after its discard.
+
+    With restart_at, the sequence is cut after that code's records and starts again at code 15, as a
+    reset in the middle of a search does.
+    """
+    codes = list(range(CODE_COUNT - 1, -1, -1))
+    if restart_at is not None:
+        codes = list(range(CODE_COUNT - 1, restart_at - 1, -1)) + codes
+    return [(code, 1, RECORD) for code in codes for _ in range(2)]
+
+
+def python_search(records, restart_at=None):
+    """loop.search on the model's records: first and second record of each code."""
+    costs = [cost(bits) for bits in records]
+    if restart_at is not None:
+        costs = costs[2 * (CODE_COUNT - restart_at):]
+    first = np.zeros(CODE_COUNT)
+    second = np.zeros(CODE_COUNT)
+    for index, code in enumerate(range(CODE_COUNT - 1, -1, -1)):
+        first[code] = costs[2 * index]
+        second[code] = costs[2 * index + 1]
+    return python_search_costs(first, second)
+
+
+def python_search_costs(first, second):
+    """The search's code from the first and second record's P of every code."""
+    return loop.search(first, second, back_off=loop.BACK_OFF), first
+
+
+def exhaustive(means, errors, acted):
+    return loop.exhaustive_optimum(means, errors, acted)
+
+
+def worst_error(chosen, optimum):
+    """Codes between each seed's choice and the optimum, and the worst of them (None without an optimum)."""
+    if optimum is None:
+        return None, []
+    errors = [abs(int(code) - int(optimum)) for code in chosen]
+    return max(errors), errors
+
+
+def tone_sndr(executable, folder, params, code, dbfs, seed, name):
+    """SNDR of a tone at dbfs in normal operation at code, after the settling periods."""
+    tone_hz = round(1e3 * TONE_PERIODS / FS_HZ) * FS_HZ / TONE_PERIODS
+    records, counts, _ = run_model(executable, folder, name, [(code, 0, TONE_SETTLE), (code, 0, TONE_PERIODS)], seed, params,
+                                   amplitude=10 ** (dbfs / 20), tone_hz=tone_hz)
+    return measure.sndr_db(records[1], FS_HZ, BAND_HZ, tone_hz, count=TONE_PERIODS), counts
+
+
+def run_parallel(jobs):
+    workers = max(1, cores())
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(lambda job: job[0](*job[1:]), jobs))
+
+
+def calibrate(executable, folder, params, seeds, with_logic, dc=0.0, amplitude=0.0, restart_at=None, tag="search"):
+    """Chosen code per seed, by the RTL search on the model or by loop.search on the model's records."""
+    jobs = []
+    for seed in seeds:
+        name = f"{tag}_{seed}"
+        if with_logic:
+            jobs.append((logic_search, executable, folder, name, seed, params, dc, amplitude, restart_at))
+        else:
+            jobs.append((model_search, executable, folder, name, seed, params, dc, amplitude, restart_at))
+    results = run_parallel(jobs)
+    return [code for code, _ in results], sum(spent for _, spent in results)
+
+
+def model_search(executable, folder, name, seed, params, dc, amplitude, restart_at):
+    records, counts, _ = run_model(executable, folder, name, search_schedule(restart_at), seed, params, dc=dc,
+                                   amplitude=amplitude, tone_hz=1e3)
+    code, _ = python_search(records, restart_at)
+    (folder / f"{name}.bits").unlink()
+    return code, counts["cpu_s"]
+
+
+def logic_search(executable, folder, name, seed, params, dc, amplitude, restart_at):
+    reset_at = -1 if restart_at is None else 2 * RECORD * (CODE_COUNT - restart_at)
+    command = [str(executable), f"+params={params}", f"+seed={seed}", f"+dc={dc:.9g}", f"+amplitude={amplitude:.9g}",
+               "+tone_hz=1000", f"+reset_at={reset_at}"]
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    match = re.search(r"^chosen_code (\d+)$", output, flags=re.MULTILINE)
+    if os.waitstatus_to_exitcode(status) != 0 or not match:
+        raise RuntimeError(f"search {name} failed:\n{output[-2000:]}")
+    return int(match.group(1)), usage.ru_utime + usage.ru_stime
+
+
+def long_record(executable, folder, params, code, seed):
+    """P of one long record at code in calibration mode, and whether the limit acted after the discard."""
+    name = f"long_{code}_{seed}"
+    settle = DISCARD * loop.CIC_RATIO * loop.FIR_RATIO
+    records, counts, steps = run_model(executable, folder, name, [(code, 1, settle), (code, 1, LONG_FACTOR * RECORD - settle)],
+                                       seed, params)
+    value = cost(np.concatenate(records))
+    (folder / f"{name}.bits").unlink()
+    return value, steps[1] > 0, counts["cpu_s"]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    corner = os.environ["SIGNOFF_CORNER"]
+    started = time.time()
+
+    # block simulations and the params file
+    params, spice_cpu = block_parameters(folder)
+    params_path = folder / "model.params"
+    write_params(params, params_path)
+    say(f"model: wrote {params_path}")
+
+    # build once
+    with_logic = LOGIC.is_file()
+    executable = build_model(folder, False)
+    search_executable = build_model(folder, True) if with_logic else executable
+    if with_logic:
+        say("model: built with the calibration logic (rtl/sadrctrim_cal.sv); the search runs in the RTL")
+    else:
+        say("model: rtl/sadrctrim_cal.sv is missing, so the search is loop.search in Python on P that the model produces")
+    model_cpu = 0.0
+
+    # search per seed
+    seeds = list(range(SEEDS))
+    chosen, spent = calibrate(search_executable, folder, params_path, seeds, with_logic)
+    model_cpu += spent
+    say(f"search: codes {chosen} over seeds {seeds}")
+
+    # exhaustive optimum on long records, every code and seed
+    long_seeds = [LONG_SEED_OFFSET + seed for seed in seeds]
+    jobs = [(long_record, executable, folder, params_path, code, seed) for code in range(CODE_COUNT) for seed in long_seeds]
+    results = run_parallel(jobs)
+    model_cpu += sum(result[2] for result in results)
+    values = np.array([result[0] for result in results]).reshape(CODE_COUNT, len(long_seeds))
+    acted = np.array([result[1] for result in results]).reshape(CODE_COUNT, len(long_seeds)).any(axis=1)
+    means = values.mean(axis=1)
+    errors = values.std(axis=1, ddof=1) / math.sqrt(len(long_seeds))
+    for code in range(CODE_COUNT):
+        say(f"  code {code:2d}: tau {params[f'tau_{code}'] * 1e6:.4f} us, mean P {means[code] * 1e9:8.3f}e-9 V^2 "
+            f"+- {errors[code] * 1e9:.3f}, limit {'acts' if acted[code] else 'never acts'}")
+    optimum = exhaustive(means, errors, acted)
+    code_error, per_seed = worst_error(chosen, optimum)
+    say(f"exhaustive optimum: {optimum}; error per seed {per_seed}")
+
+    # tone after calibration at each chosen code
+    codes = sorted(set(chosen))
+    jobs = [(tone_sndr, executable, folder, params_path, code, TONE_DBFS, 0, f"tone_{code}") for code in codes]
+    jobs += [(tone_sndr, executable, folder, params_path, codes[0], level, 0, f"sweep_{-level}") for level in SWEEP_DBFS]
+    results = run_parallel(jobs)
+    model_cpu += sum(result[1]["cpu_s"] for result in results)
+    tones = {code: result for code, result in zip(codes, results[:len(codes)])}
+    for code, (sndr, counts) in tones.items():
+        say(f"  -6 dBFS at code {code}: SNDR {sndr:.2f} dB, v1 peak {counts['v1_peak']:.3f} V, v2 peak {counts['v2_peak']:.3f} V, "
+            f"{int(counts['clip_count'])} periods at OTA1's range")
+    sweep = {level: result[0] for level, result in zip(SWEEP_DBFS, results[len(codes):])}
+    say("  amplitude sweep at code " + str(codes[0]) + ": " + ", ".join(f"{level} dBFS {value:.1f} dB" for level, value in sweep.items()))
+
+    # the same tone with every .noise contribution added at the input, as the static DAC state reads it
+    static = dict(params, input_noise=math.hypot(params["input_noise"], params["dac_noise"]), dac_noise=0.0)
+    static_path = folder / "model_static_noise.params"
+    write_params(static, static_path)
+    static_sndr, counts = tone_sndr(executable, folder, static_path, codes[0], TONE_DBFS, 0, "tone_static")
+    model_cpu += counts["cpu_s"]
+    say(f"information: -6 dBFS SNDR at code {codes[0]} with all {static['input_noise'] * 1e6:.0f} uV of .noise added at the input: {static_sndr:.2f} dB")
+
+    # calibration under other inputs, for information
+    quiet, spent = calibrate(search_executable, folder, params_path, seeds[:4], with_logic, amplitude=10 ** (-60 / 20), tag="tone60")
+    model_cpu += spent
+    say(f"information: search codes with a -60 dBFS tone at the input {quiet}")
+    open_codes, spent = calibrate(search_executable, folder, params_path, seeds[:4], with_logic, tag="open")
+    model_cpu += spent
+    say(f"information: search codes with the input open {open_codes}")
+    restarted, spent = calibrate(search_executable, folder, params_path, seeds[:4], with_logic, restart_at=8, tag="reset")
+    model_cpu += spent
+    say(f"information: search codes after a reset in the middle of the search (at code 8) {restarted}")
+
+    # figures
+    say(f"model_cpu_seconds = {model_cpu:.1f}")
+    say(f"spice_cpu_seconds = {spice_cpu:.1f}")
+    say(f"cpu_seconds = {model_cpu + spice_cpu:.1f}")
+    say(f"wall_seconds = {time.time() - started:.1f}")
+    say(f"sndr_db = {min(result[0] for result in tones.values()):.3f}")
+    say(f"peak_sndr_db = {max(sweep.values()):.3f}")
+    if code_error is None:
+        raise RuntimeError("the limit acts at every code, so there is no exhaustive optimum")
+    say(f"code_error = {code_error}")
+    say(f"model: {corner} done")
+
+
+# model densities for the agreement row
+
+def model_densities(inputs, folder, params_path=None, startup=16, settle=16, taps=128, code=7, seed=0):
+    """Densities of the model at code 7 for DC inputs in FS, as the density bench measures them.
+
+    Without params_path the block decks run first at the corner that signoff set.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if params_path is None:
+        params, _ = block_parameters(folder)
+        params_path = folder / "model.params"
+        write_params(params, params_path)
+    executable = build_model(folder, False)
+    densities = []
+    for index, value in enumerate(inputs):
+        records, _, _ = run_model(executable, folder, f"density_{index}", [(code, 0, startup), (code, 0, settle + taps)], seed,
+                                  params_path, dc=value)
+        densities.append(measure.density(records[1], settle, taps))
+    return densities
+
+
+def agreement(folder, transistor):
+    """Largest difference between the model's densities and the transistors' for the density bench's DC inputs.
+
+    transistor maps each DC input in FS to its transistor density.
+    """
+    inputs = sorted(transistor)
+    densities = model_densities(inputs, folder)
+    for value, density in zip(inputs, densities):
+        say(f"model density at {value:+.2f} FS: {density:+.5f} (transistors {transistor[value]:+.5f})")
+    return max(abs(density - transistor[value]) for value, density in zip(inputs, densities))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        say(f"model: failed: {error}")
+        sys.exit(1)
