@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Model bench
 
+import argparse
 import math
 import os
 import re
@@ -39,7 +40,7 @@ SWEEP_DBFS = (-20, -12, -9, -6, -4, -3, -2, -1)
 SPICE_WORKERS = 4
 MODEL = ROOT / "model" / "sadrctrim_model.sv"
 TESTBENCH = ROOT / "benches" / "model" / "model_tb.sv"
-LOGIC = ROOT / "rtl" / "sadrctrim_cal.sv"
+LOGIC_DIR = ROOT / "rtl"
 
 # circuit names and sizes read from the netlist
 SAMPLING_SIDE = "integrator2"
@@ -50,10 +51,12 @@ DAC_BIT = 1
 BALANCE = 0.4
 
 # v1 levels of the loop deck
-TOGGLES = 11
-SETTLE_TOGGLES = 4
-RAMP = 16
-RAMP_SPAN = 0.8e-3
+TOGGLES = 9
+RAMP = 6
+RAMP_SPAN = 0.5e-3
+
+# the delay bench's largest step; 250 ps stopped at a comparator decision ("timestep too small")
+LOOP_TMAX = "100p"
 STEP_AT = 100e-9
 BIT_DELAY = 150e-9
 
@@ -123,14 +126,12 @@ def write_decks(folder):
     """One folder per block deck; returns their paths."""
     vdd = os.environ["SIGNOFF_VDD"]
     common = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "balance": BALANCE, "bit": DAC_BIT}
-    toggle_wave, toggle_stop, _ = v1_wave(TOGGLES, 0)
-    ramp_wave, ramp_stop, _ = v1_wave(SETTLE_TOGGLES, RAMP)
+    wave, stop, _ = v1_wave(TOGGLES, RAMP)
     texts = {
         "integrator": INTEGRATOR.format(**common),
         "codes_low": CODES.format(codes=" ".join(str(code) for code in range(0, 16, 2)), **common),
         "codes_high": CODES.format(codes=" ".join(str(code) for code in range(1, 16, 2)), **common),
-        "loop": LOOP.format(v1_wave=toggle_wave, stop=f"{toggle_stop:.6e}", tmax="100p", **common),
-        "offset": LOOP.format(v1_wave=ramp_wave, stop=f"{ramp_stop:.6e}", tmax="200p", **common),
+        "loop": LOOP.format(v1_wave=wave, stop=f"{stop:.6e}", tmax=LOOP_TMAX, **common),
         "ota2": OTA2.format(**common),
         "limit": LIMIT.format(**common),
     }
@@ -163,12 +164,28 @@ def netlist_caps(netlist, cell):
     return caps
 
 
-def ota1_transfer(path):
-    """Gain at zero swing, gain compression and output range from the servo's sweep of v1."""
-    target, values = measure.read_wrdata(path)
+def sweep_table(path):
+    """Sweep variable and vectors of a wrdata file of a DC sweep, which may run downwards."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RuntimeError(f"{path}: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] % 2 or np.isnan(table).any():
+        raise RuntimeError(f"{path}: not a table of sweep and value pairs")
+    return table[:, 0], table[:, 1::2]
+
+
+def ota1_transfer(up_path, down_path):
+    """Gain at zero swing, gain compression and output range from the servo's sweeps of v1."""
+    up_target, up_values = sweep_table(up_path)
+    down_target, down_values = sweep_table(down_path)
+    target = np.concatenate([down_target[::-1], up_target[1:]])
+    values = np.concatenate([down_values[::-1], up_values[1:]])
+    path = up_path.parent
     v1, vg = values[:, 0], values[:, 1]
-    followed = np.abs(v1 - target) < 0.01
-    if followed.sum() < 20 or not followed[np.argmin(np.abs(target))]:
+    error = v1 - target
+    followed = np.abs(error - error[np.argmin(np.abs(target))]) < 0.01
+    if followed.sum() < 20 or abs(error[np.argmin(np.abs(target))]) > 0.05:
         raise RuntimeError(f"{path}: v1 does not follow the servo's target around zero")
 
     # output range: the widest span around zero where v1 still follows the target
@@ -222,7 +239,7 @@ def sampled_record(path, vdd, toggles, ramp):
     return times, idac, instants, sampled, decided
 
 
-def loop_timing(path, vdd, toggles=TOGGLES, ramp=0):
+def loop_timing(path, vdd, toggles=TOGGLES, ramp=RAMP):
     """Loop delay, DAC edge asymmetry and the DAC current from a deck whose v1 toggles after start-up."""
     times, idac, instants, _, decided = sampled_record(path, vdd, toggles, ramp)
 
@@ -253,7 +270,7 @@ def loop_timing(path, vdd, toggles=TOGGLES, ramp=0):
     return delay, asymmetry, abs(full)
 
 
-def comparator_offset(path, vdd, toggles=SETTLE_TOGGLES, ramp=RAMP):
+def comparator_offset(path, vdd, toggles=TOGGLES, ramp=RAMP):
     """Offset at the comparator in v1 terms: minus the v1 where the ramp's decisions turn from -1 to +1."""
     _, _, _, sampled, decided = sampled_record(path, vdd, toggles, ramp)
     ramp_v1 = sampled[toggles:]
@@ -322,7 +339,7 @@ def block_parameters(folder):
         raise RuntimeError("integrator: v1 is not within 50 mV of vcm")
     ota1_gain = 10 ** (need(integrator, "ota1_gain_db", "integrator") / 20)
     ota1_gbw = need(integrator, "ota1_gbw_hz", "integrator")
-    large_gain, compression, swing = ota1_transfer(folder / "integrator" / "transfer.txt")
+    large_gain, compression, swing = ota1_transfer(folder / "integrator" / "transfer_up.txt", folder / "integrator" / "transfer_down.txt")
     taus = {}
     for name in ("codes_low", "codes_high"):
         for key, value in found[name].items():
@@ -348,7 +365,7 @@ def block_parameters(folder):
 
     # loop timing and comparator
     delay, asymmetry, idac_loop = loop_timing(folder / "loop" / "loop.txt", vdd)
-    offset, wrong = comparator_offset(folder / "offset" / "loop.txt", vdd)
+    offset, wrong = comparator_offset(folder / "loop" / "loop.txt", vdd)
     ota2_gain = 10 ** (need(found["ota2"], "ota2_gain_db", "ota2") / 20)
 
     # ratios of drawn capacitors
@@ -401,7 +418,9 @@ def block_parameters(folder):
     say(f"  DAC: Idac R {idac_r:.4f} V, calibration cell {cal_ratio:.5f} Idac, loop delay {delay * 1e9:.2f} ns "
         f"({delay / PERIOD:.2%} of T), edge asymmetry {asymmetry:+.2e} of Idac T, {idac_loop * 1e6:.3f} uA in the loop deck")
     say(f"  OTA2 {20 * math.log10(ota2_gain):.1f} dB, k2 {k2:.4f}, b2/b1 {b2_over_b1:.4f}, limit {level:.4f} V ({level / idac_r:.4f} Idac R)")
-    say(f"  comparator: offset {offset * 1e6:+.1f} uV at v1, {wrong} late flips on the ramp, noise {comparator_noise * 1e6:.1f} uV rms (kT/C estimate)")
+    step = 2 * RAMP_SPAN / (RAMP - 1)
+    say(f"  comparator: offset {offset * 1e6:+.1f} uV at v1 (ramp steps of {step * 1e6:.0f} uV), {wrong} late flips on the ramp, "
+        f"noise {comparator_noise * 1e6:.1f} uV rms at v1 (kT/C of the summing capacitors, an estimate)")
     say(f"  noise (.noise, 20 Hz to 20 kHz, static DAC state bit={DAC_BIT}, an estimate): {total * 1e6:.1f} uV rms at the input; "
         f"fit W + K/f: white {math.sqrt(white_power) * 1e6:.1f} uV, flicker {math.sqrt(flicker_power) * 1e6:.1f} uV; "
         f"{white * 1e9:.0f} nV/rtHz median from 10 to 20 kHz; reference, DAC and bias devices {dac_share:.1%} of the power")
@@ -432,13 +451,21 @@ def write_params(params, path):
 
 # model runs
 
-def build_model(folder, with_logic):
-    """Verilate the model and its bench top once; returns the executable."""
+def logic_sources(logic_dir):
+    """The calibration logic's sources, or none while rtl/sadrctrim_cal.sv is missing."""
+    if not (logic_dir / "sadrctrim_cal.sv").is_file():
+        return []
+    return sorted(logic_dir.glob("*.sv"))
+
+
+def build_model(folder, logic):
+    """Verilate the model and its bench top once, with the logic's sources if any; returns the executable."""
+    with_logic = bool(logic)
     objects = folder / ("obj_logic" if with_logic else "obj_model")
     sources = [str(TESTBENCH), str(MODEL)]
     options = []
     if with_logic:
-        sources.append(str(LOGIC))
+        sources += [str(path) for path in logic]
         options.append("-DWITH_LOGIC")
     command = ["verilator", "--binary", "-O3", "--top-module", "model_tb", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "-Mdir", str(objects), *options, *sources]
@@ -586,6 +613,9 @@ def long_record(executable, folder, params, code, seed):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="model bench at the corner that signoff sets")
+    parser.add_argument("--logic", type=Path, default=LOGIC_DIR, help="folder of the calibration logic's sources")
+    arguments = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     corner = os.environ["SIGNOFF_CORNER"]
     started = time.time()
@@ -597,11 +627,12 @@ def main():
     say(f"model: wrote {params_path}")
 
     # build once
-    with_logic = LOGIC.is_file()
-    executable = build_model(folder, False)
-    search_executable = build_model(folder, True) if with_logic else executable
+    logic = logic_sources(arguments.logic.resolve())
+    with_logic = bool(logic)
+    executable = build_model(folder, [])
+    search_executable = build_model(folder, logic) if with_logic else executable
     if with_logic:
-        say("model: built with the calibration logic (rtl/sadrctrim_cal.sv); the search runs in the RTL")
+        say(f"model: built with the calibration logic ({len(logic)} files in {arguments.logic}); the search runs in the RTL")
     else:
         say("model: rtl/sadrctrim_cal.sv is missing, so the search is loop.search in Python on P that the model produces")
     model_cpu = 0.0
@@ -686,7 +717,7 @@ def model_densities(inputs, folder, params_path=None, startup=16, settle=16, tap
         params, _ = block_parameters(folder)
         params_path = folder / "model.params"
         write_params(params, params_path)
-    executable = build_model(folder, False)
+    executable = build_model(folder, [])
     densities = []
     for index, value in enumerate(inputs):
         records, _, _ = run_model(executable, folder, f"density_{index}", [(code, 0, startup), (code, 0, settle + taps)], seed,

@@ -163,6 +163,7 @@ module sadrctrim_model (
     rising = (bit_now > previous) ? 1.0 : 0.0;
 
     // input: the tone and DC, or the calibration cell with the input switched off
+    // input_noise is the in-band rms (an estimate from .noise), spread white up to half the clock rate.
     input_volts = full_scale * (dc_fs + amplitude * $sin(2.0 * PI * tone_hz * period * (real'(periods) + 0.5)));
     white = input_noise * $sqrt(1.0 / (2.0 * band * period));
     if (cal)
@@ -173,12 +174,14 @@ module sadrctrim_model (
     next_v2 = (v2 * (1.0 + 1.0 / ota2_gain) + k2 * v1) / (1.0 + (1.0 + k2) / ota2_gain);
     v2 = next_v2;
 
-    // NRZ DAC: the sampling-to-DAC delay and OTA1's settling keep the old bit for part of the period
-    excess = loop_delay + 1.0 / (2.0 * PI * ota1_gbw * period);
-    // The reference's low-frequency noise moves Idac R, so the bit multiplies it: a one-pole process
-    // whose in-band rms is dac_noise stands in for its flicker noise.
+    // move Idac R by the reference's noise
+    // The bit multiplies this noise, so it is not input noise. A one-pole process whose rms is dac_noise
+    // stands in for the flicker-dominated .noise of the reference, DAC and bias devices.
     pole = $exp(-2.0 * PI * dac_corner * period);
     drift = pole * drift + dac_noise * $sqrt(1.0 - pole * pole) * gaussian();
+
+    // NRZ DAC: the sampling-to-DAC delay and OTA1's settling keep the old bit for part of the period
+    excess = loop_delay + 1.0 / (2.0 * PI * ota1_gbw * period);
     dac_volts = (full_scale * idac_r / 0.4 + drift) * ((1.0 - excess) * bit_now + excess * previous + asymmetry * rising);
 
     // first integrator: alpha = T / (R C(code)), leaking through OTA1's gain at the present swing

@@ -26,7 +26,7 @@ vtarget target 0 0
 bserr sin 0 v = v(v1p) - v(v1n) - v(target)
 rservo sin sflt 1meg noisy=0
 cservo sflt 0 1
-bservo vgp vgn i = 2e-4*v(sflt)
+bservo vgp vgn i = 1e-5*tanh(200*v(sflt))
 
 * DAC held static
 xdac vgp vgn bit bitb 0 iref_src iref_snk vdd 0 dac
@@ -72,11 +72,16 @@ wrdata noise_spectrum.txt inoise_spectrum
 setplot noise2
 print all
 
-* output transfer: the servo sweeps v1, and OTA1's input shows its gain at each swing
-dc vtarget -1 1 0.01
+* output transfer: the servo sweeps v1 out from zero, and OTA1's input shows its gain at each swing
+* The servo's current is limited to 10 uA, so it cannot drag the virtual grounds far once OTA1 is at its range.
+dc vtarget 0 1.3 0.01
 let v1 = v(v1p) - v(v1n)
 let vg = v(vgp) - v(vgn)
-wrdata transfer.txt v1 vg
+wrdata transfer_up.txt v1 vg
+dc vtarget 0 -1.3 -0.01
+let v1 = v(v1p) - v(v1n)
+let vg = v(vgp) - v(vgn)
+wrdata transfer_down.txt v1 vg
 .endc
 .end
 """
@@ -164,7 +169,8 @@ vhold vcm_hold 0 {{vdd/2}}
 rdp outp vgp_hold 1
 rdn outn vgn_hold 1
 
-.option method=gear
+* the modulator's transient options (accuracy study in the design notes)
+.option method=gear reltol=3e-4
 .control
 tran 50p {stop} 0 {tmax} uic
 let idac = i(vvgp)
