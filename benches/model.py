@@ -360,6 +360,7 @@ def block_parameters(folder):
     # DAC, calibration cell and limit
     limits = found["limit"]
     idac_r = (need(limits, "idac_r_1", "limit") + need(limits, "idac_r_0", "limit")) / 2
+    input_r = idac_r / ((need(limits, "idac_1", "limit") + need(limits, "idac_0", "limit")) / 2)
     cal_ratio = abs(need(limits, "cal_ratio_1", "limit") + need(limits, "cal_ratio_0", "limit")) / 2
     level = limit_level(folder / "limit" / "limit.txt")
 
@@ -386,6 +387,7 @@ def block_parameters(folder):
         "full_scale": FULL_SCALE,
         "band": BAND_HZ,
         "idac_r": idac_r,
+        "input_r": input_r,
         "cal_ratio": cal_ratio,
         "cal_isolation": 10 ** (-90 / 20),
         "loop_delay": delay / PERIOD,
@@ -475,13 +477,14 @@ def build_model(folder, logic):
     return objects / "Vmodel_tb"
 
 
-def run_model(executable, folder, name, schedule, seed, params, amplitude=0.0, dc=0.0, tone_hz=1e3):
+def run_model(executable, folder, name, schedule, seed, params, amplitude=0.0, dc=0.0, tone_hz=1e3, source_ohm=0.0):
     """One single-thread model run over a schedule of (code, cal, periods); returns its bit lines and counts."""
     schedule_path = folder / f"{name}.schedule"
     bits_path = folder / f"{name}.bits"
     schedule_path.write_text("".join(f"{code} {cal} {periods}\n" for code, cal, periods in schedule))
     command = [str(executable), f"+params={params}", f"+schedule={schedule_path}", f"+bits={bits_path}",
-               f"+seed={seed}", f"+amplitude={amplitude:.9g}", f"+dc={dc:.9g}", f"+tone_hz={tone_hz:.9g}"]
+               f"+seed={seed}", f"+amplitude={amplitude:.9g}", f"+dc={dc:.9g}", f"+tone_hz={tone_hz:.9g}",
+               f"+source_ohm={source_ohm:.9g}"]
     with open(folder / f"{name}.log", "w") as log:
         process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -706,10 +709,11 @@ def main():
 
 # model densities for the agreement row
 
-def model_densities(inputs, folder, params_path=None, startup=16, settle=16, taps=128, code=7, seed=0):
+def model_densities(inputs, folder, params_path=None, startup=16, settle=16, taps=128, code=7, seed=0, source_ohm=1e3):
     """Densities of the model at code 7 for DC inputs in FS, as the density bench measures them.
 
-    Without params_path the block decks run first at the corner that signoff set.
+    The density bench drives each input through 1 kOhm. Without params_path the block decks run first at
+    the corner that signoff set.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -721,7 +725,7 @@ def model_densities(inputs, folder, params_path=None, startup=16, settle=16, tap
     densities = []
     for index, value in enumerate(inputs):
         records, _, _ = run_model(executable, folder, f"density_{index}", [(code, 0, startup), (code, 0, settle + taps)], seed,
-                                  params_path, dc=value)
+                                  params_path, dc=value, source_ohm=source_ohm)
         densities.append(measure.density(records[1], settle, taps))
     return densities
 

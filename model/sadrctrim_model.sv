@@ -15,6 +15,7 @@ module sadrctrim_model (
   real band          = 20.0e3;
   real tau [0:15];
   real idac_r        = 0.4;
+  real input_r       = 100.0e3;
   real cal_ratio     = 1.0 / 32.0;
   real cal_isolation = 1.0e-5;
   real loop_delay    = 0.08;
@@ -40,6 +41,7 @@ module sadrctrim_model (
   real dc_fs     = 0.0;
   real amplitude = 0.0;
   real tone_hz   = 1.0e3;
+  real source_ohm = 0.0;
   longint unsigned state = 64'h2545F4914F6CDD1D;
 
   // loop state in volts, differential
@@ -65,6 +67,7 @@ module sadrctrim_model (
     if ($value$plusargs("dc=%f", dc_fs)) ;
     if ($value$plusargs("amplitude=%f", amplitude)) ;
     if ($value$plusargs("tone_hz=%f", tone_hz)) ;
+    if ($value$plusargs("source_ohm=%f", source_ohm)) ;
     if ($value$plusargs("seed=%d", seed))
       state = state ^ (64'(unsigned'(seed)) * 64'h9E3779B97F4A7C15);
     for (int index = 0; index < 8; index++)
@@ -106,6 +109,7 @@ module sadrctrim_model (
     else if (name == "full_scale") full_scale = value;
     else if (name == "band") band = value;
     else if (name == "idac_r") idac_r = value;
+    else if (name == "input_r") input_r = value;
     else if (name == "cal_ratio") cal_ratio = value;
     else if (name == "cal_isolation") cal_isolation = value;
     else if (name == "loop_delay") loop_delay = value;
@@ -162,9 +166,10 @@ module sadrctrim_model (
     bit_now = decision >= 0.0 ? 1.0 : -1.0;
     rising = (bit_now > previous) ? 1.0 : 0.0;
 
-    // input: the tone and DC, or the calibration cell with the input switched off
+    // input: the tone and DC through the source resistance, or the calibration cell with the input switched off
     // input_noise is the in-band rms (an estimate from .noise), spread white up to half the clock rate.
     input_volts = full_scale * (dc_fs + amplitude * $sin(2.0 * PI * tone_hz * period * (real'(periods) + 0.5)));
+    input_volts = input_volts * input_r / (input_r + source_ohm);
     white = input_noise * $sqrt(1.0 / (2.0 * band * period));
     if (cal)
       input_volts = cal_isolation * input_volts + full_scale * cal_ratio * idac_r / 0.4 + search_dither * $sqrt(1.0 / (2.0 * band * period)) * gaussian();

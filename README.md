@@ -36,7 +36,8 @@ and LVS. In the models configuration (`signoff/sadrctrim.toml`) every bench that
 integrator simulates its reduced extraction (`layout/reduce.py`: resistor segments joined into sections
 of about 400 um, floating nets eliminated, dummies dropped, every finger kept), which cuts the CPU time
 of a modulator period by about a third. The design notes compare it with Magic's netlist. The other blocks are simulated
-from their schematics. The model and logic rows are not built yet. Rows that are not met are on
+from their schematics. The model rows come from the real-number model described below, and the logic
+rows are not built yet. Rows that are not met are on
 `signoff/pending` with their reasons.
 
 The tables below still come from the CI run of the previous version, on the schematics. The CI run of this
@@ -193,6 +194,56 @@ yet. Over RC 0.80 to 1.23 with eight seeds, the search stays within one code of 
 single seed stops on a confirmed rise near code 15. The calibration row therefore stays on the pending list,
 and the attempts are recorded in `loop/attempts.md`.
 
+## Real-number model
+
+`model/sadrctrim_model.sv` is a real-number SystemVerilog model of the analog modulator, one clock period
+per rising edge. It compiles in Verilator 5.046 (`--binary -O3`) and in Icarus 13 (`-g2012`), so the
+calibration logic's Icarus testbench can place it. Its ports are `clk`, `cal`, `code[3:0]` and `bit_out`.
+Run-time settings are plusargs read at time 0: `+params=FILE`, `+dc=FS`, `+amplitude=FS`, `+tone_hz=HZ` and
+`+seed=N`. The model keeps its own seeded generator.
+
+Each period the model decides on b1 v1 + b2 v2 plus the comparator's offset and noise, updates the
+switched-capacitor second integrator with OTA2's finite gain, and integrates the input, the NRZ DAC and the
+resonator path into v1 with alpha = T/tau(code). OTA1's finite gain makes the first integrator leak, its gain
+falls with the swing (curvature from its output transfer) and v1 stops at its output range. The DAC keeps
+the previous bit for the sampling-to-DAC delay plus OTA1's settling time (1/(2 pi GBW)), and its rising edge
+carries the measured edge asymmetry. In calibration mode the input is switched off (90 dB of isolation,
+the limit of the `calibration_isolation` row), the calibration cell adds its measured fraction of Idac,
+and v1 is held at the limit's level.
+
+`benches/model.py` is the `model` bench. At the corner that signoff sets it runs six short block decks
+(at most four ngspice runs at once, one thread each) and writes the parameter file:
+
+| parameter | from |
+|---|---|
+| `tau_0` to `tau_15` | first integrator with DAC, reference and bias: input transfer at 10 kHz at each code |
+| `ota1_gain`, `ota1_gbw` | the same deck: OTA1's own transfer in the AC sweep (10 Hz, and 1 MHz times the gain there) |
+| `ota1_compression`, `ota1_range` | the same deck: a servo sweeps v1 through the DC path, and OTA1's input is read at each swing |
+| `input_noise`, `dac_noise` | the same deck: `.noise` from 20 Hz to 20 kHz (sparse solver, as KLU breaks `.noise`), an estimate |
+| `idac_r`, `cal_ratio`, `limit_level` | DAC and limit deck: Idac times an input leg, the calibration cell, and v1 at half the limit's current |
+| `loop_delay`, `asymmetry`, `offset` | summer, comparator, latch and DAC with v1 toggling by 2 mV, then a staircase of 0.2 mV steps |
+| `ota2_gain` | second integrator in its integrating phase, as in the `integrator2` bench |
+| `k2`, `b2`, `comparator_noise` | capacitor sizes in the netlist; the comparator noise is kT/C of the summing capacitors, an estimate |
+
+The bench then builds the model once in Verilator, with the calibration logic when `rtl/sadrctrim_cal.sv`
+is present. Without it the search is `loop.search` in Python on the P values of the model's records, and the
+bench says so. It prints `sndr_db` (a -6 dBFS 1 kHz tone at the code that the search chose, FFT SNDR over
+20 kHz), `peak_sndr_db` (the best of an amplitude sweep) and `code_error`. The exhaustive optimum runs every
+code and eight seeds on records four times as long, keeps the codes at which the limit never acts, and
+takes the least mean P, with ties within a standard error going to the lowest code. `code_error` is the
+worst seed's distance from it. Each code and seed is its own single-thread Verilator run. The bench also
+prints, for information, the searches with a -60 dBFS tone at the input, with the input open and with a
+reset in the middle of the search. The density bench calls `agreement()` of the same file at typical and
+prints `agreement_fs`, the largest difference between the model's and the transistors' densities.
+
+Reference noise sets the model's SNDR. With the DAC held in one state, `.noise` gives 375 uV rms in the band
+at the input at typical (122 uV of it white, about 860 nV/rtHz), against the 30 uV budget, and 99.9% of it
+comes from the reference, DAC and bias devices, mostly the flicker noise of the reference's PMOS devices
+xm19, xm13 and xm12. That noise moves Idac, so in operation the bit multiplies it and it does not add to
+the input. The model applies it to Idac R as a low-frequency process, and the -6 dBFS tone then reads
+66.2 dB, because the noise modulates the tone itself. Added at the input, as the static `.noise` reads it,
+the same noise would give 57.9 dB. Without any circuit noise the model gives 73.0 dB.
+
 ## Layout
 
 ![First integrator layout](doc/integrator1_layout.png)
@@ -215,6 +266,7 @@ star-mesh transform, which is exact for them, dummies on vss dropped).
 | `layout/` | the first integrator's Magic script, its GDS, reduction and picture steps |
 | `benches/` | ngspice benches and the modulator's transient bench |
 | `python/sadrctrim/` | measurements: bit density, decision-window edges, FFT SNDR, the calibration measure |
+| `model/` | the real-number model of the modulator |
 | `loop/` | loop design script, its tables, ratios and attempts |
 | `study/`, `crossings/` | the accuracy study and the crossing runs, outside CI |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
