@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT / "loop"))
 sys.path.insert(0, str(ROOT / "benches" / "model"))
 
 import loop  # noqa: E402
-from decks import CODES, INTEGRATOR, LIMIT, LOOP, OTA2  # noqa: E402
+from decks import CODE_STEP, CODES, INTEGRATOR, LIMIT, LOOP, OTA2  # noqa: E402
 from sadrctrim import measure  # noqa: E402
 
 PERIOD = loop.PERIOD
@@ -84,8 +84,9 @@ def run_spice(path):
     text = (folder / "ngspice.log").read_text(errors="replace")
     if os.waitstatus_to_exitcode(status) != 0:
         raise RuntimeError(f"{path}: ngspice exited with {os.waitstatus_to_exitcode(status)}")
-    for fault in ("Timestep too small", "simulation(s) aborted", "no such vector", "failed!"):
-        if fault in text:
+    for fault in ("timestep too small", "simulation(s) aborted", "no such vector", "failed!", "operating point failed",
+                  "could not be simulated", "transient op failed"):
+        if fault in text.lower():
             raise RuntimeError(f"{path}: ngspice reports '{fault}'; see {folder / 'ngspice.log'}")
     return text, cpu
 
@@ -122,6 +123,13 @@ def v1_wave(toggles, ramp):
     return " ".join(f"{t:.6e} {v:.6e}" for t, v in points), stop, levels
 
 
+def codes_deck(codes, vdd, common):
+    """The tau deck for codes in order, each code set by altering the bit sources."""
+    levels = [[vdd * ((code >> bit) & 1) for bit in range(4)] for code in codes]
+    steps = "".join(CODE_STEP.format(code=code, bits=bits) for code, bits in zip(codes, levels))
+    return CODES.format(first=levels[0], steps=steps, **common)
+
+
 def write_decks(folder):
     """One folder per block deck; returns their paths."""
     vdd = os.environ["SIGNOFF_VDD"]
@@ -129,8 +137,8 @@ def write_decks(folder):
     wave, stop, _ = v1_wave(TOGGLES, RAMP)
     texts = {
         "integrator": INTEGRATOR.format(**common),
-        "codes_low": CODES.format(codes=" ".join(str(code) for code in range(0, 16, 2)), **common),
-        "codes_high": CODES.format(codes=" ".join(str(code) for code in range(1, 16, 2)), **common),
+        "codes_low": codes_deck(range(0, 8), float(vdd), common),
+        "codes_high": codes_deck(range(15, 7, -1), float(vdd), common),
         "loop": LOOP.format(v1_wave=wave, stop=f"{stop:.6e}", tmax=LOOP_TMAX, **common),
         "ota2": OTA2.format(**common),
         "limit": LIMIT.format(**common),
@@ -346,6 +354,8 @@ def block_parameters(folder):
             taus[int(key.split("_")[1])] = value
     if sorted(taus) != list(range(CODE_COUNT)):
         raise RuntimeError(f"codes: tau of codes {sorted(taus)} only")
+    if any(taus[code + 1] <= taus[code] for code in range(CODE_COUNT - 1)):
+        raise RuntimeError("codes: tau does not rise with every code: " + ", ".join(f"{taus[code]:.4g}" for code in range(CODE_COUNT)))
     tau7 = need(integrator, "tau7_s", "integrator")
 
     # noise

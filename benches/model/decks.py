@@ -42,7 +42,8 @@ rinn srcn inn 1k noisy=0
 vdd vdd 0 {{vdd}}
 
 .control
-optran 1 1 1 100n 500u 0
+* ramp the supplies in the fallback, which the reference's pnp needs at slow_cold
+optran 1 1 1 100n 500u 100u
 
 * check the operating point
 op
@@ -86,26 +87,26 @@ wrdata transfer_down.txt v1 vg
 .end
 """
 
-# tau of the other codes from the input transfer at 10 kHz
+# tau of every code from the input transfer at 10 kHz; each code's operating point starts from the last
 CODES = """* model bench: first integrator tau by code
 .include "{header}"
 .include "{netlist}"
-.param code=0
 
 xbias ib_ota1 ib_ota2 ib_ref vcm vdd 0 bias
 xload2 ib_ota2 ib_ota2 0 0 sg13_lv_nmos w=2u l=1u
 xref ib_ref iref_src iref_snk vdd 0 reference
-vd0 d0 0 {{vdd*(code-2*floor(code/2))}}
-vd1 d1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
-vd2 d2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
-vd3 d3 0 {{vdd*floor(code/8)}}
+vd0 d0 0 {first[0]}
+vd1 d1 0 {first[1]}
+vd2 d2 0 {first[2]}
+vd3 d3 0 {first[3]}
 xint inp inn vgp vgn v1p v1n vcm vcm d0 d1 d2 d3 0 vcm ib_ota1 vdd 0 integrator1
 rdcp v1n vgp 5meg
 rdcn v1p vgn 5meg
-eservo sin 0 v1p v1n 1
+vtarget target 0 0
+bserr sin 0 v = v(v1p) - v(v1n) - v(target)
 rservo sin sflt 1meg
 cservo sflt 0 1
-bservo vgp vgn i = 2e-4*v(sflt)
+bservo vgp vgn i = 1e-5*tanh(200*v(sflt))
 xdac vgp vgn bit bitb 0 iref_src iref_snk vdd 0 dac
 ebit bit 0 vdd 0 {{vdd}}
 ebitb bitb 0 vdd 0 0
@@ -117,17 +118,21 @@ rinn srcn inn 1k
 vdd vdd 0 {{vdd}}
 
 .control
-optran 1 1 1 100n 500u 0
-foreach code {codes}
-  alterparam code=$code
-  reset
-  ac lin 1 10k 10k
-  let h = mag(v(v1p) - v(v1n))
-  let tau = 1/(2*pi*1e4*h)
-  echo "tau_$code = $&tau"
-end
+* ramp the supplies in the fallback, which the reference's pnp needs at slow_cold
+optran 1 1 1 100n 500u 100u
+{steps}
 .endc
 .end
+"""
+
+CODE_STEP = """alter vd0 dc={bits[0]}
+alter vd1 dc={bits[1]}
+alter vd2 dc={bits[2]}
+alter vd3 dc={bits[3]}
+ac lin 1 10k 10k
+let h = mag(v(v1p) - v(v1n))
+let tau = 1/(2*pi*1e4*h)
+echo "tau_{code} = $&tau"
 """
 
 # Summer, comparator, latch and DAC: loop delay and edge asymmetry while v1 toggles by +-2 mV, or the
