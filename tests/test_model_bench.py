@@ -1,6 +1,7 @@
 # Model bench tests
 
 import importlib.util
+import subprocess
 import sys
 from pathlib import Path
 
@@ -51,3 +52,40 @@ def test_schedule_restart():
     codes = [code for code, _, _ in schedule]
     assert codes[:2] == [15, 15] and codes[16:18] == [15, 15] and codes[-2:] == [0, 0]
     assert all(cal == 1 and periods == bench.RECORD for _, cal, periods in schedule)
+
+
+# the model itself, in Icarus
+
+def icarus_model(tmp_path):
+    executable = tmp_path / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(executable), str(ROOT / "benches" / "model" / "model_tb.sv"),
+                    str(ROOT / "model" / "sadrctrim_model.sv")], check=True)
+    return executable
+
+
+def model_bits(executable, tmp_path, periods, *plusargs):
+    schedule = tmp_path / "schedule.txt"
+    schedule.write_text(f"7 0 {periods}\n")
+    bits = tmp_path / "bits.txt"
+    result = subprocess.run(["vvp", "-n", str(executable), f"+schedule={schedule}", f"+bits={bits}", *plusargs],
+                            capture_output=True, text=True)
+    return result, bits
+
+
+def test_model_dc_density_and_sign(tmp_path):
+    executable = icarus_model(tmp_path)
+    for dc in (0.25, -0.25):
+        print(f"  model at {dc:+.2f} FS")
+        result, bits = model_bits(executable, tmp_path, 2048, f"+dc={dc}", "+seed=3")
+        assert result.returncode == 0, result.stdout
+        record = bench.measure.bits_from_text(bits.read_text().split()[0], 2048)
+        assert abs(record[64:].mean() - dc) < 0.01
+
+
+def test_model_refuses_an_unknown_parameter(tmp_path):
+    executable = icarus_model(tmp_path)
+    params = tmp_path / "bad.params"
+    params.write_text("ota1_gain 3000\nota3_gain 10\n")
+    result, _ = model_bits(executable, tmp_path, 16, f"+params={params}")
+    assert result.returncode != 0
+    assert "unknown parameter ota3_gain" in result.stdout
