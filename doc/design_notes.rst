@@ -203,6 +203,18 @@ Reference headroom at slow transistors with fast passives (open)
    stop acting as cascodes. Sharing the 0.30 V between vdd and va more evenly (a higher cascode bias)
    should mend it. It is listed on the pending list until it is run.
 
+Reference noise sets the SNDR (open)
+   The model bench's ``.noise`` run of the first integrator with its DAC, reference and bias (DAC held in
+   one state, 20 Hz to 20 kHz, sparse solver) gives 375 uV rms at the input at typical, against the 30 uV
+   budget. Fitted as white plus 1/f, it is 122 uV white (about 860 nV/rtHz) and 347 uV of flicker noise.
+   99.9% of the power comes from reference, DAC and bias devices, a third of it from the reference's PMOS
+   xm19 and a further third from xm13 and xm12. The input resistors and OTA1 give about 13 uV. This noise
+   moves Idac, so in operation the bit multiplies it. The model applies it to Idac R as a low-frequency
+   process, and the -6 dBFS tone then reads 66.2 dB, since the noise modulates the tone. Added at the input,
+   as the static ``.noise`` reads it, it would give 57.9 dB. The reference's noise must fall by about
+   a factor of three (larger or longer core devices, or a filter between the reference and the DAC's
+   mirror gates) before the 70 dB row can be met. The circuits are not changed yet.
+
 Common mode in calibration mode
    In calibration mode the sensor's common mode reaches vcm through the midpoint switches, and vcm has
    about 90 kOhm behind it, so at slow_cold vcm moves from 0.555 to 0.586 V with a 0.6 V sensor common
