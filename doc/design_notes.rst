@@ -213,7 +213,7 @@ Reference noise sets the SNDR (open)
    process, and the -6 dBFS tone then reads 66.2 dB, since the noise modulates the tone. Added at the input,
    as the static ``.noise`` reads it, it would give 57.9 dB. In the model the tone's noise and distortion
    power is about 1.9e-8 V^2, of which the loop itself gives about 4e-9 V^2 (73 dB without noise), so the
-   reference's part must fall about fivefold in power (larger or longer core devices, or a filter between
+   reference's part must fall about fourfold in power (larger or longer core devices, or a filter between
    the reference and the DAC's mirror gates) before the 70 dB row can be met. The circuits are not changed yet.
 
 Common mode in calibration mode
