@@ -51,7 +51,8 @@ DAC_BIT = 1
 BALANCE = 0.4
 
 # v1 levels of the loop deck
-TOGGLES = 9
+TOGGLES = 13
+SETTLED = 8
 RAMP = 6
 RAMP_SPAN = 0.5e-3
 
@@ -254,7 +255,7 @@ def loop_timing(path, vdd, toggles=TOGGLES, ramp=RAMP):
     # delay from each sampling instant to the DAC current's mid crossing, toggling periods after start-up
     state = np.interp(instants + BIT_DELAY, times, idac)
     delays = []
-    for k in range(4, toggles):
+    for k in range(SETTLED, toggles):
         middle = (state[k - 1] + state[k]) / 2
         window = (times > instants[k]) & (times < instants[k] + PERIOD / 2)
         cross = measure.crossings(times[window], idac[window], middle)
@@ -264,14 +265,14 @@ def loop_timing(path, vdd, toggles=TOGGLES, ramp=RAMP):
     delay = max(delays)
 
     # charge over two toggling periods against one period of full current: zero for equal edges
-    toggling = decided[4:toggles]
+    toggling = decided[SETTLED:toggles]
     if toggling.all() or not toggling.any():
         raise RuntimeError(f"{path}: the bit did not follow the toggling v1")
-    plus = np.mean([state[k] for k in range(4, toggles) if decided[k]])
-    minus = np.mean([state[k] for k in range(4, toggles) if not decided[k]])
-    if np.sign(plus) == np.sign(minus):
-        raise RuntimeError(f"{path}: the DAC current does not change sign with the bit")
-    window = (times >= instants[5]) & (times <= instants[9])
+    plus = np.mean([state[k] for k in range(SETTLED, toggles) if decided[k]])
+    minus = np.mean([state[k] for k in range(SETTLED, toggles) if not decided[k]])
+    if np.sign(plus) == np.sign(minus) or abs(plus + minus) > 0.02 * abs(plus - minus):
+        raise RuntimeError(f"{path}: the DAC current is not settled and balanced ({plus:.4g} and {minus:.4g} A)")
+    window = (times >= instants[SETTLED]) & (times <= instants[SETTLED + 4])
     charge = np.trapezoid(idac[window], times[window])
     full = (plus - minus) / 2
     asymmetry = (charge / (4 * PERIOD)) / full * 2
@@ -369,9 +370,14 @@ def block_parameters(folder):
 
     # DAC, calibration cell and limit
     limits = found["limit"]
-    idac_r = (need(limits, "idac_r_1", "limit") + need(limits, "idac_r_0", "limit")) / 2
-    input_r = idac_r / ((need(limits, "idac_1", "limit") + need(limits, "idac_0", "limit")) / 2)
-    cal_ratio = abs(need(limits, "cal_ratio_1", "limit") + need(limits, "cal_ratio_0", "limit")) / 2
+    for state in ("10", "11", "00", "01"):
+        if need(limits, f"unsettled_{state}", "limit") > 1e-3:
+            raise RuntimeError(f"limit: input leg not settled to DC in state {state}")
+    idac = (abs(need(limits, "idac_10", "limit")) + abs(need(limits, "idac_00", "limit"))) / 2
+    input_r = (need(limits, "rin_10", "limit") + need(limits, "rin_00", "limit")) / 2
+    idac_r = idac * input_r
+    cal_ratio = (abs(need(limits, "idac_11", "limit") - need(limits, "idac_10", "limit"))
+                 + abs(need(limits, "idac_01", "limit") - need(limits, "idac_00", "limit"))) / 2 / idac
     level = limit_level(folder / "limit" / "limit.txt")
 
     # loop timing and comparator

@@ -267,26 +267,26 @@ vsup vdd 0 {{vdd}}
 
 .control
 optran 1 1 1 100n 500u 100u
+
+* read the currents after 100 us of settling in each state
+* An operating point that needs the transient fallback (slow_cold) returns currents that are not DC.
 foreach b 1 0
-  alterparam bitv=$b
-  alterparam calv=0
-  reset
-  op
-  let rin = 0.4/i(vrin_bot)
-  let idac = abs(i(voutn) - i(voutp))/2
-  let idr = idac*rin
-  let ipoff = i(voutp)
-  let inoff = i(voutn)
-  set ip0 = "$&ipoff"
-  set in0 = "$&inoff"
-  set id0 = "$&idac"
-  echo "idac_r_$b = $&idr"
-  echo "idac_$b = $&idac"
-  alterparam calv=1
-  reset
-  op
-  let cal = ((i(voutp) - $ip0) - (i(voutn) - $in0))/2/$id0
-  echo "cal_ratio_$b = $&cal"
+  foreach c 0 1
+    alterparam bitv=$b
+    alterparam calv=$c
+    reset
+    tran 1u 100u 0 1u
+    meas tran itop find i(vrin_top) at=100u
+    meas tran ibot find i(vrin_bot) at=100u
+    meas tran ip find i(voutp) at=100u
+    meas tran in find i(voutn) at=100u
+    let unsettled = abs(itop + ibot)/abs(ibot)
+    echo "unsettled_$b$c = $&unsettled"
+    let rin = 0.4/ibot
+    let half = (in - ip)/2
+    echo "rin_$b$c = $&rin"
+    echo "idac_$b$c = $&half"
+  end
 end
 dc vd -0.7 0.7 0.005
 let ilim = (i(vlgn) - i(vlgp))/2
