@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT / "loop"))
 sys.path.insert(0, str(ROOT / "benches" / "model"))
 
 import loop  # noqa: E402
-from decks import CODE_STEP, CODES, INTEGRATOR, LIMIT, LOOP, OTA2  # noqa: E402
+from decks import CODES, INTEGRATOR, LIMIT, LOOP, OTA2  # noqa: E402
 from sadrctrim import measure  # noqa: E402
 
 PERIOD = loop.PERIOD
@@ -84,11 +84,11 @@ def run_spice(path):
     cpu = usage.ru_utime + usage.ru_stime
     text = (folder / "ngspice.log").read_text(errors="replace")
     if os.waitstatus_to_exitcode(status) != 0:
-        raise RuntimeError(f"{path}: ngspice exited with {os.waitstatus_to_exitcode(status)}")
+        raise RuntimeError(f"{path}: ngspice exited with {os.waitstatus_to_exitcode(status)} after {cpu:.1f} CPU s")
     for fault in ("timestep too small", "simulation(s) aborted", "no such vector", "failed!", "operating point failed",
                   "could not be simulated", "transient op failed"):
         if fault in text.lower():
-            raise RuntimeError(f"{path}: ngspice reports '{fault}'; see {folder / 'ngspice.log'}")
+            raise RuntimeError(f"{path}: ngspice reports '{fault}' after {cpu:.1f} CPU s; see {folder / 'ngspice.log'}")
     return text, cpu
 
 
@@ -124,22 +124,17 @@ def v1_wave(toggles, ramp):
     return " ".join(f"{t:.6e} {v:.6e}" for t, v in points), stop, levels
 
 
-def codes_deck(codes, vdd, common):
-    """The tau deck for codes in order, each code set by altering the bit sources."""
-    levels = [[vdd * ((code >> bit) & 1) for bit in range(4)] for code in codes]
-    steps = "".join(CODE_STEP.format(code=code, bits=bits) for code, bits in zip(codes, levels))
-    return CODES.format(first=levels[0], steps=steps, **common)
-
-
 def write_decks(folder):
     """One folder per block deck; returns their paths."""
     vdd = os.environ["SIGNOFF_VDD"]
     common = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "balance": BALANCE, "bit": DAC_BIT}
     wave, stop, _ = v1_wave(TOGGLES, RAMP)
+    even = " ".join(str(code) for code in range(0, CODE_COUNT, 2))
+    odd = " ".join(str(code) for code in range(1, CODE_COUNT, 2))
     texts = {
         "integrator": INTEGRATOR.format(**common),
-        "codes_low": codes_deck(range(0, 8), float(vdd), common),
-        "codes_high": codes_deck(range(15, 7, -1), float(vdd), common),
+        "codes_low": CODES.format(codes=even, **common),
+        "codes_high": CODES.format(codes=odd, **common),
         "loop": LOOP.format(v1_wave=wave, stop=f"{stop:.6e}", tmax=LOOP_TMAX, **common),
         "ota2": OTA2.format(**common),
         "limit": LIMIT.format(**common),
@@ -220,18 +215,20 @@ def ota1_transfer(up_path, down_path):
 
 
 def limit_level(path):
-    """v1 at half the limit's full current, mean of both signs."""
-    _, values = measure.read_wrdata(path)
+    """v1 at half the limit's full current on slow ramps of both signs, mean of the two."""
+    times, values = measure.read_wrdata(path)
     vdiff, ilim = values[:, 0], values[:, 1]
-    full_pos = np.interp(0.66, vdiff, ilim)
-    full_neg = np.interp(-0.66, vdiff, ilim)
+    full_pos = np.interp(280e-6, times, ilim)
+    full_neg = np.interp(580e-6, times, ilim)
     if full_pos < 4.5e-6 or full_neg > -4.5e-6:
         raise RuntimeError(f"{path}: limit current below 4.5 uA ({full_pos:.3g}, {full_neg:.3g} A)")
-    positive = measure.crossings(vdiff, ilim, full_pos / 2, rising=True)
-    negative = measure.crossings(vdiff, ilim, full_neg / 2, rising=True)
-    if positive.size == 0 or negative.size == 0:
+    rising = (times > 20e-6) & (times < 280e-6)
+    falling = (times > 320e-6) & (times < 580e-6)
+    t_pos = measure.crossings(times[rising], ilim[rising], full_pos / 2, rising=True)
+    t_neg = measure.crossings(times[falling], ilim[falling], full_neg / 2, rising=False)
+    if t_pos.size == 0 or t_neg.size == 0:
         raise RuntimeError(f"{path}: limit current never reaches half its full value")
-    return (positive[-1] - negative[0]) / 2
+    return (np.interp(t_pos[0], times, vdiff) - np.interp(t_neg[0], times, vdiff)) / 2
 
 
 def sampled_record(path, vdd, toggles, ramp):

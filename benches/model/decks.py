@@ -87,26 +87,26 @@ wrdata transfer_down.txt v1 vg
 .end
 """
 
-# tau of every code from the input transfer at 10 kHz; each code's operating point starts from the last
+# tau of the other codes from the input transfer at 10 kHz
 CODES = """* model bench: first integrator tau by code
 .include "{header}"
 .include "{netlist}"
+.param code=0
 
 xbias ib_ota1 ib_ota2 ib_ref vcm vdd 0 bias
 xload2 ib_ota2 ib_ota2 0 0 sg13_lv_nmos w=2u l=1u
 xref ib_ref iref_src iref_snk vdd 0 reference
-vd0 d0 0 {first[0]}
-vd1 d1 0 {first[1]}
-vd2 d2 0 {first[2]}
-vd3 d3 0 {first[3]}
+vd0 d0 0 {{vdd*(code-2*floor(code/2))}}
+vd1 d1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
+vd2 d2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
+vd3 d3 0 {{vdd*floor(code/8)}}
 xint inp inn vgp vgn v1p v1n vcm vcm d0 d1 d2 d3 0 vcm ib_ota1 vdd 0 integrator1
 rdcp v1n vgp 5meg
 rdcn v1p vgn 5meg
-vtarget target 0 0
-bserr sin 0 v = v(v1p) - v(v1n) - v(target)
+eservo sin 0 v1p v1n 1
 rservo sin sflt 1meg
 cservo sflt 0 1
-bservo vgp vgn i = 1e-5*tanh(200*v(sflt))
+bservo vgp vgn i = 2e-4*v(sflt)
 xdac vgp vgn bit bitb 0 iref_src iref_snk vdd 0 dac
 ebit bit 0 vdd 0 {{vdd}}
 ebitb bitb 0 vdd 0 0
@@ -118,21 +118,17 @@ rinn srcn inn 1k
 vdd vdd 0 {{vdd}}
 
 .control
-* ramp the supplies in the fallback, which the reference's pnp needs at slow_cold
-optran 1 1 1 100n 500u 100u
-{steps}
+optran 1 1 1 100n 500u 0
+foreach code {codes}
+  alterparam code=$code
+  reset
+  ac lin 1 10k 10k
+  let h = mag(v(v1p) - v(v1n))
+  let tau = 1/(2*pi*1e4*h)
+  echo "tau_$code = $&tau"
+end
 .endc
 .end
-"""
-
-CODE_STEP = """alter vd0 dc={bits[0]}
-alter vd1 dc={bits[1]}
-alter vd2 dc={bits[2]}
-alter vd3 dc={bits[3]}
-ac lin 1 10k 10k
-let h = mag(v(v1p) - v(v1n))
-let tau = 1/(2*pi*1e4*h)
-echo "tau_{code} = $&tau"
 """
 
 # Summer, comparator, latch and DAC: loop delay and edge asymmetry while v1 toggles by +-2 mV, or the
@@ -258,7 +254,7 @@ vcal cal 0 {{vdd}}
 bvg lgx 0 v = v(vcm)
 vlgp lgp lgx 0
 vlgn lgn lgx 0
-vd vd 0 0
+vd vd 0 pwl(0 0 20u 0.4 280u 0.66 300u 0 320u -0.4 580u -0.66)
 bv1p v1ps 0 v = v(vcm) + 0.5*v(vd)
 bv1n v1ns 0 v = v(vcm) - 0.5*v(vd)
 rv1p v1ps v1p 1k
@@ -288,7 +284,11 @@ foreach b 1 0
     echo "idac_$b$c = $&half"
   end
 end
-dc vd -0.7 0.7 0.005
+* ramp v1 slowly both ways with the limit on, as the limit bench does
+alterparam bitv=1
+alterparam calv=0
+reset
+tran 0.5u 580u 0 0.5u
 let ilim = (i(vlgn) - i(vlgp))/2
 let vdiff = v(v1p) - v(v1n)
 wrdata limit.txt vdiff ilim
