@@ -210,7 +210,7 @@ Reference noise sets the SNDR (open)
    99.9% of the power comes from reference, DAC and bias devices, a third of it from the reference's PMOS
    xm19 and a further third from xm13 and xm12. The input resistors and OTA1 give about 13 uV. This noise
    moves Idac, so in operation the bit multiplies it. The model applies it to Idac R as a low-frequency
-   process, and the -6 dBFS tone then reads 66.2 dB, since the noise modulates the tone. Added at the input,
+   process, and the -6 dBFS tone then reads 66.0 dB, since the noise modulates the tone. Added at the input,
    as the static ``.noise`` reads it, it would give 57.9 dB. In the model the tone's noise and distortion
    power is about 1.9e-8 V^2, of which the loop itself gives about 4e-9 V^2 (73 dB without noise), so the
    reference's part must fall about fourfold in power (larger or longer core devices, or a filter between

@@ -241,7 +241,7 @@ at the input at typical (122 uV of it white, about 860 nV/rtHz), against the 30 
 comes from the reference, DAC and bias devices, mostly the flicker noise of the reference's PMOS devices
 xm19, xm13 and xm12. That noise moves Idac, so in operation the bit multiplies it and it does not add to
 the input. The model applies it to Idac R as a low-frequency process, and the -6 dBFS tone then reads
-66.2 dB, because the noise modulates the tone itself. Added at the input, as the static `.noise` reads it,
+66.0 dB, because the noise modulates the tone itself. Added at the input, as the static `.noise` reads it,
 the same noise would give 57.9 dB. Without any circuit noise the model gives 73.0 dB.
 
 ## Layout
