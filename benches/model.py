@@ -142,6 +142,7 @@ def write_decks(folder):
     paths = {}
     for name, text in texts.items():
         (folder / name).mkdir(parents=True, exist_ok=True)
+        (folder / name / "taus.txt").unlink(missing_ok=True)
         path = folder / name / f"{name}.sp"
         path.write_text(text)
         paths[name] = path
@@ -346,9 +347,13 @@ def block_parameters(folder):
     ota1_gain = 10 ** (need(integrator, "ota1_gain_db", "integrator") / 20)
     ota1_gbw = need(integrator, "ota1_gbw_hz", "integrator")
     large_gain, compression, swing = ota1_transfer(folder / "integrator" / "transfer_up.txt", folder / "integrator" / "transfer_down.txt")
+    # read tau from the decks' own files, since ngspice's warnings can split a line of the log
     taus = {}
     for name in ("codes_low", "codes_high"):
-        for key, value in found[name].items():
+        path = folder / name / "taus.txt"
+        if not path.exists():
+            raise RuntimeError(f"{path}: missing")
+        for key, value in figures(path.read_text()).items():
             taus[int(key.split("_")[1])] = value
     if sorted(taus) != list(range(CODE_COUNT)):
         raise RuntimeError(f"codes: tau of codes {sorted(taus)} only")

@@ -118,7 +118,7 @@ rinn srcn inn 1k
 vdd vdd 0 {{vdd}}
 
 .control
-optran 1 1 1 100n 500u 0
+optran 1 1 1 100n 500u 100u
 foreach code {codes}
   alterparam code=$code
   reset
@@ -126,6 +126,7 @@ foreach code {codes}
   let h = mag(v(v1p) - v(v1n))
   let tau = 1/(2*pi*1e4*h)
   echo "tau_$code = $&tau"
+  echo "tau_$code = $&tau" >> taus.txt
 end
 .endc
 .end
