@@ -119,9 +119,23 @@ vdd vdd 0 {{vdd}}
 
 .control
 optran 1 1 1 100n 500u 100u
+set checked = 0
 foreach code {codes}
   alterparam code=$code
   reset
+
+  * Check the first code's operating point, and stop at once where the fallback gave none: every later
+  * code would take the same fallback and fail the same way.
+  if $checked = 0
+    let settled = 0
+    op
+    let settled = abs(v(v1p) - v(v1n)) lt 0.05
+    if settled = 0
+      echo "codes: no operating point at code $code"
+      quit 1
+    end
+    set checked = 1
+  end
   ac lin 1 10k 10k
   let h = mag(v(v1p) - v(v1n))
   let tau = 1/(2*pi*1e4*h)
