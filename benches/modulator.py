@@ -182,7 +182,11 @@ def run_density(folder):
         model_bench = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(model_bench)
         transistor = {0.0: densities["zero"], 0.5: densities["plus"], -0.5: densities["minus"]}
-        print(f"agreement_fs = {model_bench.agreement(folder / 'model', transistor):.6f}")
+        # A failed model run leaves the agreement row without its figure, and the transistor rows keep theirs.
+        try:
+            print(f"agreement_fs = {model_bench.agreement(folder / 'model', transistor):.6f}")
+        except RuntimeError as error:
+            print(f"density: the model's agreement run failed: {error}", flush=True)
 
 
 def run_overload(folder):
