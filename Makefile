@@ -7,13 +7,13 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/sadrctrim.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists run test unit signoff loop accuracy crossings flow clean
+.PHONY: all setup netlists run test unit signoff loop accuracy crossings flow plots clean
 
 all: netlists layout
 
 # tools the project needs beyond the machine image
 setup:
-	python3 -m pip install --quiet --disable-pip-version-check pytest
+	python3 -m pip install --quiet --disable-pip-version-check pytest matplotlib
 	mkdir -p $(HOME)/.xschem
 
 netlists: $(NETLISTS)
@@ -58,6 +58,11 @@ accuracy: netlists
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: netlists
 	python3 crossings/run.py
+
+# model plots for the datasheet from model-bench run folders, outside CI
+# make plots MODEL_RUNS="build/signoff/sadrctrim/spec/model/typical build/signoff/sadrctrim/spec/model/fast_hot"
+plots: setup
+	python3 model/plots.py $(MODEL_RUNS)
 
 clean:
 	rm -rf build

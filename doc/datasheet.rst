@@ -195,13 +195,17 @@ The first integrator in common-centroid, drawn by ``layout/integrator1.tcl`` (31
 
 The calibration logic after the kit's OpenROAD flow.
 
+The three model plots are drawn by ``make plots`` from the run folders of the model bench that you name in
+MODEL_RUNS, one per corner. Each plot names the folders that fed it. The model's circuit noise is an
+estimate from ``.noise``.
+
 .. image:: model_spectrum.png
 
-Spectrum of a -6 dBFS 1 kHz tone on the model after calibration.
+Spectrum of a -6 dBFS 1 kHz tone on the model at typical, at the code that the search chose there.
 
 .. image:: model_sndr_amplitude.png
 
-SNDR against input amplitude on the model after calibration.
+SNDR against input amplitude on the model after calibration, at each corner.
 
 .. image:: model_cost_code.png
 
