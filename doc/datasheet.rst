@@ -274,11 +274,16 @@ Known limits
 The rows and parts below are open in this version. The pending list ``signoff/pending`` gives each reason
 as the sign-off command prints it.
 
-Model not built
-   The real-number model is not in the tree yet, so the SNDR after calibration, the calibration row and the
-   agreement between model and transistors have no figure. Until it lands, the logic bench runs the search
-   around a behavioural stand-in of the loop. The planted circuit fault that must move a figure of the model
-   is not in place either.
+SNDR below 70 dB
+   The model gives 66.0 dB at typical and 65.2 dB at fast_hot for the -6 dBFS tone after calibration
+   (``signoff sim signoff/sadrctrim.toml model`` at each corner, before the CI run). The
+   reference's flicker noise moves the DAC current, and the bit multiplies it into the tone. The circuit
+   noise in the model is an estimate from ``.noise`` with the DAC static. Without circuit noise the model
+   gives 73.0 dB. The reference's noise must fall about fourfold in power before the row can be met.
+
+Model at slow_cold
+   The model bench finds no operating point of the first integrator with its DC servo at slow_cold, so the
+   SNDR and calibration rows have no figure at that corner.
 
 Search accuracy
    In the loop design script the search stays within one code of the exhaustive optimum at 43 of 44 RC
@@ -291,16 +296,11 @@ Search dither
    patterns of the small DC input otherwise leave bumps of a few percent in P that can stop it early. No
    circuit or logic provides this dither yet.
 
-Logic timing
-   The OpenROAD flow of the calibration logic is not built, so its setup and hold slack and its routing
-   have no figure.
-
 Reference headroom at a crossing
    At ss, 1.08 V and -40 C with fast passives (bcs), one of four PSRR samples gives 43.2 dB against 50 dB
    and the DAC's supply sensitivity is 0.445 %/V against 0.3 %/V, because the reference mirror's PMOS
    cascodes keep only 90 to 98 mV there. This is outside the three sign-off corners and is not mended yet.
 
 Limit off in normal mode
-   The stretch rows that show that the v1 limit, when off, leaves the signal path alone gave no figure in
-   CI on the reduced extraction, because their operating point takes the long transient fallback of the
-   sparse solver there.
+   The stretch rows that show that the v1 limit, when off, leaves the signal path alone are met at typical,
+   but their bench finds no operating point at slow_cold on the reduced extraction.
