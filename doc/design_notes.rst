@@ -353,3 +353,31 @@ Transient fallback on the extracted netlist
    30-minute time-out. A fallback that
    ramps the supplies over its first 100 us found both (56.81 and 54.65 dB, rerun of the two decks), so
    the PSRR deck uses it, as the offset deck already did. The other 14 samples gave 55.34 to 58.76 dB.
+
+Model and calibration logic
+---------------------------
+
+Logic larger than planned
+   The plan allowed about 1,500 cells for the calibration logic. A first form with a parallel multiplier
+   for each FIR tap and 58-bit costs reached 7,300 cells, and the kit's OpenROAD flow then took 87 minutes
+   on one core. The logic now shares one shift-add multiplier between the FIR, the variance and the rise
+   test, keeps eight circulating partial sums in a transposed FIR, restarts the decimator's phase in place
+   of zeroing its registers (the three combs cancel what the sinc3 held before, and the 13-sample discard
+   covers the FIR's memory), and truncates the cost to 22 bits. Yosys gives 3,308 cells on the kit's
+   typical library, and the flow run (``signoff sim signoff/sadrctrim.toml flow --corner typical``) took
+   15 minutes of wall time and 26 CPU-minutes on two threads, three quarters of it in detailed routing.
+   The setup slack was 231 ns and the hold slack 0.06 ns at the fast library, with no violation.
+
+Tau by code lost to a split log line
+   The model bench read each code's time constant from the ngspice log, where a singular-matrix warning
+   printed between a figure's name and its value dropped code 6 at typical. The deck now also writes its
+   figures to a file of its own, which the bench reads.
+
+Model bench at slow_cold (open)
+   The model bench's decks of the first integrator with a DC servo (a 1 F filter that holds v1 at vcm
+   without loading the 10 kHz transfer) find no operating point at slow_cold. Newton and stepping fail,
+   and the 500 us transient fallback stops with "timestep too small" at the reference's pnpMPA, with the
+   supplies switched on at once or ramped over 100 us. The servo's filter does not move within the
+   fallback, so its end point is far from the DC solution. The tau deck now checks its first operating
+   point and stops there, so the bench fails within minutes and prints no figure at slow_cold. A servo
+   that settles within the fallback, or time constants taken from the extracted capacitors, should mend it.
