@@ -377,7 +377,7 @@ Model bench at slow_cold (open)
    The model bench's decks of the first integrator with a DC servo (a 1 F filter that holds v1 at vcm
    without loading the 10 kHz transfer) find no operating point at slow_cold. Newton and stepping fail,
    and the 500 us transient fallback stops with "timestep too small" at the reference's pnpMPA, with the
-   supplies switched on at once or ramped over 100 us. The servo's filter does not move within the
-   fallback, so its end point is far from the DC solution. The tau deck now checks its first operating
+   supplies switched on at once or ramped over 100 us. The servo's filter hardly moves within the
+   fallback, so its end point is probably far from the DC solution (not yet shown). The tau deck now checks its first operating
    point and stops there, so the bench fails within minutes and prints no figure at slow_cold. A servo
    that settles within the fallback, or time constants taken from the extracted capacitors, should mend it.
