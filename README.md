@@ -28,70 +28,57 @@ full scale, around a 0.6 V common mode.
 
 ## Results
 
-The table below is the `spec/table.md` that `signoff run` wrote for each configuration in the CI run of
-this version (`bash .ci/run` in a clean clone, 74 minutes on 8 cores). "Where" names the corner (and code or
-mismatch sample) of the worst figure. The first integrator is drawn, and its own configuration
-(`signoff/integrator1.toml`, kind analog) judges its phase margin on Magic's extracted netlist with DRC
-and LVS. In the models configuration (`signoff/sadrctrim.toml`) every bench that places the first
-integrator simulates its reduced extraction (`layout/reduce.py`: resistor segments joined into sections
-of about 400 um, floating nets eliminated, dummies dropped, every finger kept), which cuts the CPU time
-of a modulator period by about a third. The design notes compare it with Magic's netlist. The other blocks are simulated
-from their schematics. The model rows come from the real-number model described below, and the logic
-rows are not built yet. Rows that are not met are on
-`signoff/pending` with their reasons.
-
-The tables below still come from the CI run of the previous version, on the schematics. The CI run of this
-version (commit cf71a7c, 104 minutes on 8 cores, 42,425 CPU seconds or 11.8 CPU-hours) simulated the
-reduced extraction. It met every density row at every corner (the density table further down is from
-that run), with the integrator's phase margin at 56.5 deg worst (fast_hot, code 15) and the PSRR at
-54.7 dB worst (slow_cold, sample 14). It ended SIGNOFF FAIL for three reasons, mended since but not rerun
-together: the layout fault's build also ran the reduced extraction's own match (SIGNOFF PASS when
-`signoff run signoff/integrator1.toml` was rerun alone), one offset sample at slow_cold needed the
-transient fallback that the deck now has, and the array fault no longer reaches the simulated netlist
-(pending list). CPU is far over the 3.5 CPU-hour aim, and the run was past the 45-minute aim.
-
-The drawn first integrator (`signoff/integrator1.toml`, SIGNOFF PASS, DRC clean and LVS matched):
+The tables below are the `spec/table.md` that `signoff run` wrote for each configuration in the CI run of
+commit f65d77c (`bash .ci/run` in a clean clone with an empty HOME, 85 minutes on 8 cores). Later commits
+changed only documents. "Where" names the corner (and code or mismatch sample) of the worst figure. The
+first integrator is drawn, and its own configuration (`signoff/integrator1.toml`, kind analog) judges its
+phase margin on Magic's extracted netlist with DRC and LVS. It ended SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Extracted first integrator: differential loop phase margin, both end codes | at least 55 | 56.826 | deg | fast_hot code=15 | 56.826 | 76.831 | met |
 
-The models configuration (`signoff/sadrctrim.toml`). That CI run ended SIGNOFF FAIL for one reason: the
-pending list still held the two stretch rows psrr_stretch and model_peak_sndr, which gate nothing, so
-signoff asked for their removal. They are removed. Every other failing item of that run was already on the
-pending list, so the next run is expected to end SIGNOFF OPEN; that run has not been made here.
+In the models configuration (`signoff/sadrctrim.toml`) every bench that places the first integrator
+simulates its reduced extraction (`layout/reduce.py`), and the other blocks are simulated from their
+schematics. signoff labels a row "on the schematic" when any block of its bench is a schematic, so the
+modulator, PSRR and offset rows read "on the schematic" although their first integrator is extracted. The
+integrator and array rows read the extraction alone. The configuration ended SIGNOFF OPEN: every failing
+item is on `signoff/pending` with its reason. The model rows show no figure because the model bench finds
+no operating point at slow_cold. At typical and fast_hot the same run gave an SNDR of 65.99 and 65.23 dB
+(peak 66.24 and 65.23 dB, the noise an estimate from `.noise`) and a code error of 0 over eight seeds,
+with the calibration logic choosing codes 4 and 9.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transistors: zero-input density before any trim, sinc2-weighted over 128 bits after settling | at least -0.01, at most 0.01 | 0.001465 | FS | fast_hot | -0.000488 | 0.001465 | met on the schematic |
-| Transistors: sum of the +0.5 FS and -0.5 FS densities | at least -0.01, at most 0.01 | 0.002441 | FS | fast_hot | -0.000488 | 0.002441 | met on the schematic |
+| Transistors: zero-input density before any trim, sinc2-weighted over 128 bits after settling | at least -0.01, at most 0.01 | 0.001465 | FS | fast_hot | 0 | 0.001465 | met on the schematic |
+| Transistors: sum of the +0.5 FS and -0.5 FS densities | at least -0.01, at most 0.01 | 0.002441 | FS | fast_hot | 0 | 0.002441 | met on the schematic |
 | Transistors: gain error from the +0.5 FS and -0.5 FS densities (reported) | no limit | -1.5137 | % | typical | -1.6602 | -1.0254 | measured on the schematic (stretch) |
 | Transistors: power from the supply | at most 0.5 | 0.26861 | mW | typical | 0.26861 | 0.26861 | met on the schematic |
-| Transistors: zero-input density after a 1.25 FS overload of 64 clock periods | at least -0.01, at most 0.01 | 0 | FS | typical | 0 | 0 | met on the schematic |
-| First integrator: OTA DC gain in its loop, both end codes | at least 60 | 71.006 | dB | fast_hot code=0 | 71.006 | 83.711 | met on the schematic |
-| First integrator: differential loop phase margin, both end codes | at least 55 | 59.208 | deg | fast_hot code=15 | 59.208 | 80.312 | met on the schematic |
-| First integrator: common-mode feedback loop phase margin, both end codes | at least 45 | 63.173 | deg | fast_hot code=15 | 63.173 | 65.147 | met on the schematic |
-| First integrator with DAC: least differential PSRR from 10 Hz to 20 kHz | at least 50 | 55.001 | dB | slow_cold sample 14 | 55.001 | 60.686 | met on the schematic |
-| First integrator with DAC: least differential PSRR from 10 Hz to 20 kHz (stretch) | at least 60 | 55.001 | dB | slow_cold sample 14 | 55.001 | 60.686 | missed on the schematic (stretch) |
-| Array: time constant rises with every code step (1 when true) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| Array: least time-constant step | at least 2 | 2.7599 | % | typical | 2.7599 | 2.7599 | met on the schematic |
-| Array: largest time-constant step | at most 5 | 4.4951 | % | typical | 4.4951 | 4.4951 | met on the schematic |
-| Array: time constant at code 0 below that at code 8 | at least 22 | 26.453 | % | typical | 26.453 | 26.453 | met on the schematic |
-| Array: time constant at code 15 above that at code 8 | at least 22 | 23.152 | % | typical | 23.152 | 23.152 | met on the schematic |
+| Transistors: zero-input density after a 1.25 FS overload of 64 clock periods | at least -0.01, at most 0.01 | -0.000488 | FS | typical | -0.000488 | -0.000488 | met on the schematic |
+| First integrator: OTA DC gain in its loop, both end codes | at least 60 | 71.011 | dB | fast_hot code=0 | 71.011 | 83.712 | met |
+| First integrator: differential loop phase margin, both end codes | at least 55 | 56.52 | deg | fast_hot code=15 | 56.52 | 76.341 | met |
+| First integrator: common-mode feedback loop phase margin, both end codes | at least 45 | 53.069 | deg | fast_hot code=15 | 53.069 | 55.85 | met |
+| First integrator with DAC: least differential PSRR from 10 Hz to 20 kHz | at least 50 | 54.647 | dB | slow_cold sample 14 | 54.647 | 60.786 | met on the schematic |
+| First integrator with DAC: least differential PSRR from 10 Hz to 20 kHz (stretch) | at least 60 | 54.647 | dB | slow_cold sample 14 | 54.647 | 60.786 | missed on the schematic (stretch) |
+| Array: time constant rises with every code step (1 when true) | at least 1 | 1 |  | typical | 1 | 1 | met |
+| Array: least time-constant step | at least 2 | 2.4827 | % | typical | 2.4827 | 2.4827 | met |
+| Array: largest time-constant step | at most 5 | 4.71 | % | typical | 4.71 | 4.71 | met |
+| Array: time constant at code 0 below that at code 8 | at least 22 | 25.721 | % | typical | 25.721 | 25.721 | met |
+| Array: time constant at code 15 above that at code 8 | at least 22 | 22.165 | % | typical | 22.165 | 22.165 | met |
 | Second integrator: differential loop phase margin in the integrating phase | at least 55 | 76.367 | deg | slow_cold | 76.367 | 109.16 | met on the schematic |
 | Second integrator: common-mode feedback loop phase margin | at least 45 | 75.454 | deg | typical | 75.454 | 110.78 | met on the schematic |
 | Bias: time from the supply reaching 90% to every bias current within 5% of its final value | at most 20 | 1.2294 | us | slow_cold | 0.48572 | 1.2294 | met on the schematic |
 | Model after calibration: SNDR for a -6 dBFS 1 kHz tone, thermal noise from .noise (an estimate) | at least 70 |  | dB |  |  |  | not measured |
 | Model after calibration: peak SNDR (stretch) | at least 76 |  | dB |  |  |  | not measured (stretch) |
 | Calibration logic on the model: chosen code against the exhaustive optimum | at most 1 |  | codes |  |  |  | not measured |
-| Model against transistors: largest difference of the three densities | at most 0.01 |  | FS |  |  |  | not measured |
-| Logic: failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Logic: outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Logic: worst setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Logic: worst hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Logic: routing and design-rule violations after the flow | at most 0 |  |  |  |  |  | not measured |
-| Transistors: density in calibration mode under a full-scale DC input, 1/32 FS within 1% FS | at least 0.02125, at most 0.04125 | 0.034668 | FS | fast_hot | 0.029785 | 0.034668 | met on the schematic |
-| First integrator: input-to-output gain in normal operation over that in calibration mode, least from 10 Hz to 20 kHz | at least 90 | 102.12 | dB | slow_cold | 102.12 | 111.15 | met on the schematic |
+| Model against transistors: largest difference of the three densities | at most 0.01 | 0.000488 | FS | typical | 0.000488 | 0.000488 | met on the schematic |
+| Logic: failed checks of the self-checking bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Logic: outputs that are unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Logic: worst setup slack at the slow and fast corners | at least 0 | 231.25 | ns | typical | 231.25 | 231.25 | met |
+| Logic: worst hold slack at the slow and fast corners | at least 0 | 0.0604 | ns | typical | 0.0604 | 0.0604 | met |
+| Logic: routing and design-rule violations after the flow | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Transistors: density in calibration mode under a full-scale DC input, 1/32 FS within 1% FS | at least 0.02125, at most 0.04125 | 0.035156 | FS | fast_hot | 0.029297 | 0.035156 | met on the schematic |
+| First integrator: input-to-output gain in normal operation over that in calibration mode, least from 10 Hz to 20 kHz | at least 90 | 99.358 | dB | fast_hot | 99.358 | 109.33 | met on the schematic |
 | Transistors: bit edges outside the 30 ns decision window in the four density runs | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | Transistors: bit edges outside the 30 ns decision window in the overload run | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | Transistors: density change between the windows that start 0 and 16 periods after start-up, worst input | at most 0.002 | 0.000488 | FS | typical | 0.000488 | 0.000488 | met on the schematic |
@@ -99,10 +86,10 @@ pending list, so the next run is expected to end SIGNOFF OPEN; that run has not 
 | Comparator with summer: wrong decisions over 64 periods of +-1 mV at v1, held and alternating | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | Comparator with summer: bit edges outside the 30 ns decision window over 64 periods | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | Comparator with summer: comparator clock rise to the latched bit edge, worst period | at most 10 | 3.0201 | ns | slow_cold | 0.5773 | 3.0201 | met on the schematic |
-| DAC: Idac times the input resistance, 0.4 V within 3% | at least 0.388, at most 0.412 | 0.39822 | V | fast_hot | 0.39822 | 0.40055 | met on the schematic (stretch) |
+| DAC: Idac times the input resistance, 0.4 V within 3% | at least 0.388, at most 0.412 | 0.39822 | V | fast_hot | 0.39822 | 0.40055 | met on the schematic |
 | DAC: supply sensitivity of the DAC current up to 20 kHz, worse bit state | at most 0.3 | 0.22154 | %/V | slow_cold | 0.1395 | 0.22154 | met on the schematic (stretch) |
 | Sampling instant to DAC switching through the summer, comparator and latch | at most 30 | 13.197 | ns | slow_cold | 9.695 | 13.197 | met on the schematic (stretch) |
-| Resonator zero frequency times the square root of the input RC product | at least 11, at most 11.8 | 11.377 | Hz s^0.5 | typical | 11.377 | 11.381 | met on the schematic (stretch) |
+| Resonator zero frequency times the square root of the input RC product | at least 11, at most 11.8 | 11.367 | Hz s^0.5 | typical | 11.367 | 11.372 | met (stretch) |
 | Clock generator: phase 1 falls after the early bottom-plate phase (positive when in order) | at least 0 | 0.722 | ns | fast_hot | 0.722 | 1.0998 | met on the schematic (stretch) |
 | Clock generator: least non-overlap gap between the phases | at least 3 | 6.1977 | ns | fast_hot | 6.1977 | 6.9946 | met on the schematic (stretch) |
 | Calibration switches (midpoint and calibration resistor): on-resistance at 0.6 V | at most 1100 | 857.75 | Ohm | slow_cold | 219.21 | 857.75 | met on the schematic (stretch) |
@@ -112,35 +99,35 @@ pending list, so the next run is expected to end SIGNOFF OPEN; that run has not 
 | Reference: phase margin of the error amplifier loop | at least 45 | 56.093 | deg | slow_cold | 56.093 | 59.221 | met on the schematic |
 | Reference: phase margin of the output mirror's diode and regulated cascode loops | at least 45 | 71.612 | deg | slow_cold | 71.612 | 73.966 | met on the schematic |
 | DAC: phase margin of the diode and regulated cascode loops, both bit states and the calibration cell on | at least 45 | 66.138 | deg | fast_hot | 66.138 | 69.545 | met on the schematic |
-| Search-edge limit, off: change of the first integrator's input transfer at 10 Hz | at least -0.01, at most 0.01 | -0.0001311 | dB | fast_hot | -0.0001311 | 2.8858e-07 | met on the schematic (stretch) |
-| Search-edge limit, off: most it takes from a 50 dB PSRR through its supply current | at most 0.1 | 0.087205 | dB | typical | 0.057779 | 0.087205 | met on the schematic (stretch) |
-| Search-edge limit, off: leakage into each virtual ground | at most 20 | 10.463 | nA | fast_hot | 0.15679 | 10.463 | met on the schematic (stretch) |
-| First integrator with DAC: input-referred offset with the bit balanced, mismatch on | at least -0.005, at most 0.005 | -0.0023307 | FS | fast_hot sample 9 | -0.0023307 | 0.0017609 | met on the schematic |
+| Search-edge limit, off: change of the first integrator's input transfer at 10 Hz | at least -0.01, at most 0.01 |  | dB |  |  |  | not measured (stretch) |
+| Search-edge limit, off: most it takes from a 50 dB PSRR through its supply current | at most 0.1 |  | dB |  |  |  | not measured (stretch) |
+| Search-edge limit, off: leakage into each virtual ground | at most 20 |  | nA |  |  |  | not measured (stretch) |
+| First integrator with DAC: input-referred offset with the bit balanced, mismatch on | at least -0.005, at most 0.005 | 0.0031036 | FS | slow_cold sample 9 | -0.0021948 | 0.0031036 | met on the schematic |
 | Search-edge limit: level over Idac times R, within 3% of its typical 1.2380 (the limits are 0.97 and 1.03 times that figure) | at least 1.2009, at most 1.2751 | 1.246 |  | fast_hot | 1.2336 | 1.246 | met on the schematic |
 
-The whole modulator runs on transistors, the first integrator from its reduced extraction, with the code
-forced to 7, 16 start-up periods, 16 settling periods and 128 measured ones. The density bench of the same
-CI run gave these sinc2 densities:
+The whole modulator runs on transistors with the code forced to 7, 16 start-up periods, 16 settling
+periods and 128 measured ones. The density bench of the same CI run gave these sinc2 densities:
 
 | input | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| zero | 0.0000 | -0.0005 | +0.0015 |
+| zero | 0.0000 | +0.0005 | +0.0015 |
 | +0.5 FS | +0.4927 | +0.4917 | +0.4961 |
 | -0.5 FS | -0.4922 | -0.4917 | -0.4937 |
 | calibration mode, +1 FS at the input (1/32 = 0.0313 expected) | +0.0313 | +0.0293 | +0.0352 |
 | power (mW) | 0.269 | 0.168 | 0.440 |
-| CPU seconds per clock period | 13.4 | 13.4 | 13.5 |
+| CPU seconds per clock period | 10.0 | 9.9 | 10.0 |
 
 No bit edge fell outside the 30 ns decision window after a sampling instant in any of these runs. The
 transient options (Gear, reltol 3e-4, TMAX 4 ns) and the settling come from the accuracy study in the
 design notes, which compares option sets with a reltol 1e-5 reference on the schematic netlists.
 
-The CI run took 74 minutes on 8 cores (4,446 s, while the accuracy study's half-TMAX rerun shared the
-machine for its first 45 minutes) and 26,500 CPU seconds (7.4 CPU-hours) in its ngspice runs. That is
-over both aims, 45 minutes and 3.5 CPU-hours. The whole-modulator transients take 19,300 CPU seconds of it
-(density 16,960 s, overload 2,300 s), because a period costs about 9 CPU seconds at the accurate options
-when the cores are shared. On a machine with two cores CI would need about four hours, past its
-120-minute limit. The CPU sum is printed by `.ci/run` after every run.
+The CI run took 85 minutes on 8 cores and 36,250 CPU seconds (10.1 CPU-hours) in its bench processes.
+That is over both aims, 45 minutes and 3.5 CPU-hours, and on a machine with two cores CI would need about
+five hours, past its 120-minute limit. The whole-modulator transients take most of it (density 19,449 s,
+overload 2,623 s), because a period of the modulator costs about 10 CPU seconds at the accurate options
+when the cores are shared. The next largest are PSRR (3,295 s), the model (2,555 s), the OpenROAD flow
+(2,208 s) and the offset bench (1,962 s). Merging the extracted fingers cut a period from 13.4 to 10 CPU
+seconds against the previous CI run. `.ci/run` prints the CPU of every bench and their sum after every run.
 
 ## Set-up and use
 
