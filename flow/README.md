@@ -44,4 +44,4 @@ The flow runs with 2 threads in every tool, because CI runs it beside single-thr
 
 ## Run time
 
-On this machine one run of the logic (5,010 cells after synthesis, about 590 of them registers) took 15 minutes of wall time and 26 minutes of CPU time on 2 threads. Detailed routing takes 75% of the CPU time. Its first three iterations clear about 1,500 spacing and short violations on Metal2, and its pin access is computed twice (once more in global routing), 2.2 and 2.7 CPU-minutes. Run time grows with the cell count.
+On this machine one run of the logic (`signoff sim signoff/sadrctrim.toml flow --corner typical` with a load average of about 6; 5,010 cells after synthesis, about 590 of them registers) took 15 minutes of wall time and 26 minutes of CPU time on 2 threads. In the CI run of commit f65d77c, beside the other benches, it took 32 minutes of wall time and 37 minutes of CPU time. Detailed routing takes 75% of the CPU time. Its first three iterations clear about 1,500 spacing and short violations on Metal2, and its pin access is computed twice (once more in global routing), 2.2 and 2.7 CPU-minutes. Run time grows with the cell count.
