@@ -1,14 +1,7 @@
 # Block decks of the model bench
 
-# First integrator with DAC, reference and bias: OTA1, tau at code 7, .noise and the output transfer.
-# The bench's DC path is noiseless, and a servo through a 1 F filter sets v1 to a target at DC only, so
-# it is open in every AC and noise analysis. The sparse solver is kept, since KLU breaks .noise.
-INTEGRATOR = """* model bench: first integrator with DAC, reference and bias
-.include "{header}"
-.include "{netlist}"
-.param code=7 bitv={bit}
-
-xbias ib_ota1 ib_ota2 ib_ref vcm vdd 0 bias
+# First integrator at a code with its bias and reference, as both integrator decks place it
+FIRST_INTEGRATOR = """xbias ib_ota1 ib_ota2 ib_ref vcm vdd 0 bias
 xload2 ib_ota2 ib_ota2 0 0 sg13_lv_nmos w=2u l=1u
 xref ib_ref iref_src iref_snk vdd 0 reference
 
@@ -18,7 +11,17 @@ vd1 d1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
 vd2 d2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
 vd3 d3 0 {{vdd*floor(code/8)}}
 xint inp inn vgp vgn v1p v1n vcm vcm d0 d1 d2 d3 0 vcm ib_ota1 vdd 0 integrator1
+"""
 
+# First integrator with DAC, reference and bias: OTA1, tau at code 7, .noise and the output transfer.
+# The bench's DC path is noiseless, and a servo through a 1 F filter sets v1 to a target at DC only, so
+# it is open in every AC and noise analysis. The sparse solver is kept, since KLU breaks .noise.
+INTEGRATOR = """* model bench: first integrator with DAC, reference and bias
+.include "{header}"
+.include "{netlist}"
+.param code=7 bitv={bit}
+
+""" + FIRST_INTEGRATOR + """
 * DC path and servo, bench only
 rdcp v1n vgp 5meg noisy=0
 rdcn v1p vgn 5meg noisy=0
@@ -93,15 +96,7 @@ CODES = """* model bench: first integrator tau by code
 .include "{netlist}"
 .param code=0
 
-xbias ib_ota1 ib_ota2 ib_ref vcm vdd 0 bias
-xload2 ib_ota2 ib_ota2 0 0 sg13_lv_nmos w=2u l=1u
-xref ib_ref iref_src iref_snk vdd 0 reference
-vd0 d0 0 {{vdd*(code-2*floor(code/2))}}
-vd1 d1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
-vd2 d2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
-vd3 d3 0 {{vdd*floor(code/8)}}
-xint inp inn vgp vgn v1p v1n vcm vcm d0 d1 d2 d3 0 vcm ib_ota1 vdd 0 integrator1
-rdcp v1n vgp 5meg
+""" + FIRST_INTEGRATOR + """rdcp v1n vgp 5meg
 rdcn v1p vgn 5meg
 eservo sin 0 v1p v1n 1
 rservo sin sflt 1meg
