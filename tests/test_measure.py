@@ -330,3 +330,36 @@ def test_bit_records_from_text():
         bits_from_text("011", 4)
     with raises("garbled"):
         bits_from_text("01x1", 4)
+
+
+def test_noise_parts_counts_terms_not_device_entries():
+    from sadrctrim import noise_parts, rss
+
+    total, parts = noise_parts((CASES / "noise_parts.txt").read_text())
+    assert total == 5.0e-4
+    assert set(parts) == {
+        "n.xref.xm12.nsg13_lv_pmos_flicker",
+        "n.xref.xm12.nsg13_lv_pmos_idid",
+        "n.xref.xm1.nsg13_lv_pmos_flicker",
+        "n.xref.xm1.nsg13_lv_pmos_idid",
+        "n.xref.xr2.nr1_body thermal noise",
+        "r5",
+    }
+    # 3, 2.4, 1.8, 1 and 2 (1e-4) give the square root of 23e-8, and the device entries would give 0.14
+    assert near(rss(parts.values()), math.sqrt(23e-8), 1e-9)
+
+
+def test_noise_parts_refuses_bad_listings():
+    from sadrctrim import noise_parts
+
+    text = (CASES / "noise_parts.txt").read_text()
+    with raises("no onoise_total line"):
+        noise_parts(text.replace("onoise_total = 5.0e-04\n", ""))
+    with raises("not a number"):
+        noise_parts(text.replace("= 2.4e-04", "= 2.4e-0x"))
+    with raises("negative or NaN"):
+        noise_parts(text.replace("= 1.8e-04", "= -1.8e-04"))
+    with raises("no per-device entries"):
+        noise_parts("onoise_total = 1e-4\n")
+    with raises("unparsed line"):
+        noise_parts(text + "onoise_total_broken 3\n")

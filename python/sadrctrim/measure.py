@@ -211,3 +211,46 @@ def bits_from_text(line, count):
     if line.strip("01"):
         raise ValueError("bit record holds characters other than 0 and 1 (garbled)")
     return np.frombuffer(line.encode(), np.uint8).astype(np.int8) * 2 - 97
+
+
+def noise_parts(text, name="noise"):
+    """Total and per-term parts of an ngspice noise2 listing ('print all' of an integrated .noise).
+
+    Returns (total, parts), parts a dict of term name to rms value. A device whose entry has per-term
+    entries beside it is counted by its terms only, since its own entry is not an rms figure.
+    """
+    import re
+
+    match = re.search(r"^onoise_total = (\S+)\s*$", text, flags=re.MULTILINE)
+    if not match:
+        raise ValueError(f"{name}: no onoise_total line")
+    entries = {}
+    for line in text.splitlines():
+        if not line.startswith("onoise_total_"):
+            continue
+        key, separator, value = line[len("onoise_total_"):].rpartition(" = ")
+        if not separator:
+            raise ValueError(f"{name}: unparsed line {line!r}")
+        try:
+            entries[key] = float(value)
+        except ValueError:
+            raise ValueError(f"{name}: not a number in {line!r}") from None
+    try:
+        total = float(match.group(1))
+    except ValueError:
+        raise ValueError(f"{name}: not a number in the onoise_total line") from None
+    if not entries:
+        raise ValueError(f"{name}: no per-device entries")
+    values = [total, *entries.values()]
+    if any(math.isnan(value) or value < 0 for value in values):
+        raise ValueError(f"{name}: negative or NaN noise entry")
+
+    # keep the terms, and devices listed without terms
+    with_terms = {key for key in entries if any(other.startswith(key + "_") for other in entries)}
+    parts = {key: value for key, value in entries.items() if key not in with_terms}
+    return total, parts
+
+
+def rss(values):
+    """Root-sum-square of rms figures."""
+    return math.sqrt(sum(value * value for value in values))
