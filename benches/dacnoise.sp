@@ -72,15 +72,15 @@ foreach b 1 0
   let eff = sqrt((0.35*$st)^2 + ($wh)^2*20k)
   set ef = "$&eff"
   echo "dacnoise: bit=$b static $st V, white $wh V/rtHz, effective $ef V"
-  let worse = $ef > $worst_eff
+  let worse = $ef gt $worst_eff
   if worse
     set worst_eff = "$ef"
   end
-  let worse = $st > $worst_static
+  let worse = $st gt $worst_static
   if worse
     set worst_static = "$st"
   end
-  let worse = $wh > $worst_white
+  let worse = $wh gt $worst_white
   if worse
     set worst_white = "$wh"
   end

@@ -33,15 +33,18 @@ idac_pa 0 xdac.pd dc 0 ac 0
 idac_snk 0 iref_snk dc 0 ac 0
 idac_gd 0 xdac.gd dc 0 ac 0
 idac_gs 0 xdac.gs dc 0 ac 0
+idac_pa2 0 xdac.pd2 dc 0 ac 0
+idac_ng2 0 xdac.nk dc 0 ac 0
+idac_gk 0 xdac.gk dc 0 ac 0
 
 .control
 * list the loops: probe, return node, test current, figure group
 * Groups: 1 bias diode and core loops, 2 reference error amplifier, 3 reference mirror diode and its
-* regulated cascodes, 4 DAC diodes and regulated cascodes.
-set probes = ( v.xbias.vpg v.xbias.vng v.xref.vpg v.xref.vna v.xref.vgd v.xref.vgs v.xdac.vpa v.xdac.vsnk v.xdac.vgd v.xdac.vgs )
-set returns = ( xbias.pd xbias.nd xref.ea xref.na xref.gd xref.gs xdac.pd iref_snk xdac.gd xdac.gs )
-set tests = ( ibias_pg ibias_ng iref_pg iref_na iref_gd iref_gs idac_pa idac_snk idac_gd idac_gs )
-set groups = ( 1 1 2 3 3 3 4 4 4 4 )
+* regulated cascodes, 4 DAC diodes, filter-driver diodes and regulated cascodes.
+set probes = ( v.xbias.vpg v.xbias.vng v.xref.vpg v.xref.vna v.xref.vgd v.xref.vgs v.xdac.vpa v.xdac.vsnk v.xdac.vgd v.xdac.vgs v.xdac.vpa2 v.xdac.vng2 v.xdac.vgk )
+set returns = ( xbias.pd xbias.nd xref.ea xref.na xref.gd xref.gs xdac.pd iref_snk xdac.gd xdac.gs xdac.pd2 xdac.nk xdac.gk )
+set tests = ( ibias_pg ibias_ng iref_pg iref_na iref_gd iref_gs idac_pa idac_snk idac_gd idac_gs idac_pa2 idac_ng2 idac_gk )
+set groups = ( 1 1 2 3 3 3 4 4 4 4 4 4 4 )
 set pm1 = 1e4
 set pm2 = 1e4
 set pm3 = 1e4
@@ -74,7 +77,7 @@ foreach state 1 2 3
     echo "loopgain: bit=$b cal=$c reference not in regulation"
     set failed = 1
   end
-  foreach node xref.gd xref.gs xdac.gd xdac.gs
+  foreach node xref.gd xref.gs xdac.gd xdac.gs xdac.gk
     let level = v($node)
     if level < 0.1 or level > v(vdd) - 0.1
       echo "loopgain: bit=$b cal=$c $node at $&level V, regulation amplifier at a rail"
@@ -83,7 +86,7 @@ foreach state 1 2 3
   end
 
   set kk = 1
-  while $kk <= 10
+  while $kk <= 13
     set probe = $probes[$kk]
     set ret = $returns[$kk]
     set test = $tests[$kk]

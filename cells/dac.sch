@@ -15,7 +15,7 @@ C {iopin.sym} -400 -120 0 0 {name=p7 lab=iref_snk}
 C {iopin.sym} -400 -100 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
 T {PMOS reference diode, Idac from iref_src} -400 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 0 0 0 {name=M1 w=32u l=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 0 0 0 {name=M1 w=32u l=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 30 0 1 {name=l1 sig_type=std_logic lab=xpd}
 C {lab_pin.sym} -320 0 0 0 {name=l2 sig_type=std_logic lab=pa}
 C {lab_pin.sym} -280 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
@@ -27,23 +27,23 @@ C {lab_pin.sym} 200 0 0 0 {name=l6 sig_type=std_logic lab=iref_src}
 C {lab_pin.sym} 240 -30 0 1 {name=l7 sig_type=std_logic lab=xpd}
 C {lab_pin.sym} 240 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {wide cascode: low Vsg leaves M1 its headroom} 280 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 740 0 0 0 {name=R1 w=0.5e-6 l=62.5e-6 body=vss model=rppd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 740 0 0 0 {name=R1 w=0.5e-6 l=39e-6 body=vss model=rppd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 740 30 0 1 {name=l10 sig_type=std_logic lab=iref_src}
 T {32 kOhm: cascode gate 0.13 V below pa; narrow for little substrate capacitance} 800 40 0 0 0.18 0.18 {}
-T {PMOS source, steered} -400 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 310 0 0 {name=M3 w=32u l=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS source, steered, gate from the filtered line of the k = 8 diode} -400 220 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 310 0 0 {name=M3 w=32u l=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 340 0 1 {name=l11 sig_type=std_logic lab=xps}
-C {lab_pin.sym} -320 310 0 0 {name=l12 sig_type=std_logic lab=pa}
+C {lab_pin.sym} -320 310 0 0 {name=l12 sig_type=std_logic lab=pa2_f}
 C {lab_pin.sym} -280 280 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 310 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {matched to M1} -240 350 0 0 0.18 0.18 {}
+T {1/8 of M36} -240 350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 310 0 0 {name=M4 w=32u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 340 0 1 {name=l15 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 200 310 0 0 {name=l16 sig_type=std_logic lab=iref_src}
+C {lab_pin.sym} 200 310 0 0 {name=l16 sig_type=std_logic lab=pk_src}
 C {lab_pin.sym} 240 280 0 1 {name=l17 sig_type=std_logic lab=xps}
 C {lab_pin.sym} 240 310 0 1 {name=l18 sig_type=std_logic lab=vdd}
-T {matched to M2} 280 350 0 0 0.18 0.18 {}
+T {1/8 of M37} 280 350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 310 0 0 {name=M5 w=2u l=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 340 0 1 {name=l19 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 720 310 0 0 {name=l20 sig_type=std_logic lab=bit}
@@ -63,7 +63,7 @@ C {lab_pin.sym} -320 620 0 0 {name=l28 sig_type=std_logic lab=gdg}
 C {lab_pin.sym} -280 650 0 1 {name=l29 sig_type=std_logic lab=xnd}
 C {lab_pin.sym} -280 620 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {regulated cascode} -240 660 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 620 0 0 {name=M8 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 620 0 0 {name=M8 w=6u l=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 590 0 1 {name=l31 sig_type=std_logic lab=xnd}
 C {lab_pin.sym} 200 620 0 0 {name=l32 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 240 650 0 1 {name=l33 sig_type=std_logic lab=vss}
@@ -81,19 +81,19 @@ C {lab_pin.sym} 1240 620 0 0 {name=l40 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 1280 590 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 620 0 1 {name=l42 sig_type=std_logic lab=vdd}
 T {Idac/16 load} 1320 660 0 0 0.18 0.18 {}
-T {NMOS sink, regulated, steered} -400 840 0 0 0.3 0.3 {}
+T {NMOS sink, regulated, steered, gate from the filtered line of the k = 8 diode} -400 840 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 930 0 0 {name=M11 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 900 0 1 {name=l43 sig_type=std_logic lab=sn}
 C {lab_pin.sym} -320 930 0 0 {name=l44 sig_type=std_logic lab=gsg}
 C {lab_pin.sym} -280 960 0 1 {name=l45 sig_type=std_logic lab=xns}
 C {lab_pin.sym} -280 930 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {regulated: at slow_cold the switch is saturated and sn follows bit} -240 970 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 930 0 0 {name=M12 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 930 0 0 {name=M12 w=6u l=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 900 0 1 {name=l47 sig_type=std_logic lab=xns}
-C {lab_pin.sym} 200 930 0 0 {name=l48 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 200 930 0 0 {name=l48 sig_type=std_logic lab=ng2_f}
 C {lab_pin.sym} 240 960 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 930 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {matched to M8} 280 970 0 0 0.18 0.18 {}
+T {1/8 of M41} 280 970 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 930 0 0 {name=M13 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 900 0 1 {name=l51 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 720 930 0 0 {name=l52 sig_type=std_logic lab=xns}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 240 1130 0 1 {name=l65 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 240 1100 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {on for bit = 0} 280 1140 0 0 0.18 0.18 {}
 T {Calibration cell, Idac/32 while cal = 1} -400 1320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 1410 0 0 {name=M17 w=0.9u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 1410 0 0 {name=M17 w=0.9u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 1440 0 1 {name=l67 sig_type=std_logic lab=xcp}
 C {lab_pin.sym} -320 1410 0 0 {name=l68 sig_type=std_logic lab=pa}
 C {lab_pin.sym} -280 1380 0 1 {name=l69 sig_type=std_logic lab=vdd}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 1240 1410 0 0 {name=l80 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 1280 1440 0 1 {name=l81 sig_type=std_logic lab=xcn}
 C {lab_pin.sym} 1280 1410 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {shares the regulated gate of M11} 1320 1450 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 1580 0 0 {name=M21 w=0.3u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1580 0 0 {name=M21 w=0.38u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 1550 0 1 {name=l83 sig_type=std_logic lab=xcn}
 C {lab_pin.sym} -320 1580 0 0 {name=l84 sig_type=std_logic lab=ng}
 C {lab_pin.sym} -280 1610 0 1 {name=l85 sig_type=std_logic lab=vss}
@@ -201,3 +201,151 @@ C {vsource.sym} 1260 2220 0 0 {name=Vgs value=0 savecurrent=false}
 C {lab_pin.sym} 1260 2190 0 1 {name=l113 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 1260 2250 0 1 {name=l114 sig_type=std_logic lab=gsg}
 T {regulation loop of M11} 1320 2260 0 0 0.18 0.18 {}
+T {Gate-line filters} -400 2430 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} -300 2520 0 0 {name=R2 w=0.5e-6 l=735e-6 body=vdd model=rhigh spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 2490 0 1 {name=l115 sig_type=std_logic lab=pa2}
+C {lab_pin.sym} -300 2550 0 1 {name=l116 sig_type=std_logic lab=pa2_f}
+T {2 MOhm: 0.8 kHz with C5; short, as M3's gate leakage drops across it} -240 2560 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 220 2520 0 0 {name=C5 w=258e-6 l=258e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 220 2490 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 2550 0 1 {name=l118 sig_type=std_logic lab=pa2_f}
+T {100 pF to vdd: the PMOS gate follows the supply; kT/C sets the size} 280 2560 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 740 2520 0 0 {name=R3 w=0.5e-6 l=1470e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 740 2490 0 1 {name=l119 sig_type=std_logic lab=ng2}
+C {lab_pin.sym} 740 2550 0 1 {name=l120 sig_type=std_logic lab=ng2_f}
+T {4 MOhm: 0.7 kHz with C6} 800 2560 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 2520 0 0 {name=C6 w=200e-6 l=200e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1260 2490 0 1 {name=l121 sig_type=std_logic lab=ng2_f}
+C {lab_pin.sym} 1260 2550 0 1 {name=l122 sig_type=std_logic lab=vss}
+T {60 pF to vss} 1320 2560 0 0 0.18 0.18 {}
+T {Start-up bypass of the gate-line filters} -400 2740 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 2830 0 0 {name=M25 w=0.5u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 2860 0 1 {name=l123 sig_type=std_logic lab=tm}
+C {lab_pin.sym} -320 2830 0 0 {name=l124 sig_type=std_logic lab=pa}
+C {lab_pin.sym} -280 2800 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 2830 0 1 {name=l126 sig_type=std_logic lab=vdd}
+T {about Idac/64 into the timer} -240 2870 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 220 2830 0 0 {name=C7 w=42e-6 l=42e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 220 2800 0 1 {name=l127 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 220 2860 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {2.6 pF: the bypass opens 18 to 25 us after Idac appears, once the k = 8 diodes have settled} 280 2870 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 2830 0 0 {name=M26 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 2860 0 1 {name=l129 sig_type=std_logic lab=byp}
+C {lab_pin.sym} 720 2830 0 0 {name=l130 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 760 2800 0 1 {name=l131 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 760 2830 0 1 {name=l132 sig_type=std_logic lab=vdd}
+T {long: little crowbar current on the slow ramp} 800 2870 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2830 0 0 {name=M27 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2800 0 1 {name=l133 sig_type=std_logic lab=byp}
+C {lab_pin.sym} 1240 2830 0 0 {name=l134 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 1280 2860 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 2830 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 3000 0 0 {name=M28 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 3030 0 1 {name=l137 sig_type=std_logic lab=bypb}
+C {lab_pin.sym} -320 3000 0 0 {name=l138 sig_type=std_logic lab=byp}
+C {lab_pin.sym} -280 2970 0 1 {name=l139 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 3000 0 1 {name=l140 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 3000 0 0 {name=M29 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 2970 0 1 {name=l141 sig_type=std_logic lab=bypb}
+C {lab_pin.sym} 200 3000 0 0 {name=l142 sig_type=std_logic lab=byp}
+C {lab_pin.sym} 240 3030 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 3000 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3000 0 0 {name=M31 w=32u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 3030 0 1 {name=l149 sig_type=std_logic lab=pa2}
+C {lab_pin.sym} 1240 3000 0 0 {name=l150 sig_type=std_logic lab=bypb}
+C {lab_pin.sym} 1280 2970 0 1 {name=l151 sig_type=std_logic lab=pa2_f}
+C {lab_pin.sym} 1280 3000 0 1 {name=l152 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 3170 0 0 {name=M32 w=16u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 3140 0 1 {name=l153 sig_type=std_logic lab=ng2}
+C {lab_pin.sym} -320 3170 0 0 {name=l154 sig_type=std_logic lab=byp}
+C {lab_pin.sym} -280 3200 0 1 {name=l155 sig_type=std_logic lab=ng2_f}
+C {lab_pin.sym} -280 3170 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {bypass of R3: NMOS only, its junctions to vss like C6} -240 3210 0 0 0.18 0.18 {}
+T {Filter drivers: each line is driven by a diode carrying eight times Idac, so the filter capacitors settle within the start-up} -400 3400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 3490 0 0 {name=M34 w=64u l=2u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 3460 0 1 {name=l161 sig_type=std_logic lab=pk_src}
+C {lab_pin.sym} -320 3490 0 0 {name=l162 sig_type=std_logic lab=gkg}
+C {lab_pin.sym} -280 3520 0 1 {name=l163 sig_type=std_logic lab=xk}
+C {lab_pin.sym} -280 3490 0 1 {name=l164 sig_type=std_logic lab=vss}
+T {8 x M7, regulated: pk_src follows vdd} -240 3530 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 3490 0 0 {name=M35 w=48u l=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 3460 0 1 {name=l165 sig_type=std_logic lab=xk}
+C {lab_pin.sym} 200 3490 0 0 {name=l166 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 240 3520 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 3490 0 1 {name=l168 sig_type=std_logic lab=vss}
+T {8 x M8: 8 Idac from the NMOS diode} 280 3530 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 3490 0 0 {name=M36 w=256u l=8u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 3520 0 1 {name=l169 sig_type=std_logic lab=xpk}
+C {lab_pin.sym} 720 3490 0 0 {name=l170 sig_type=std_logic lab=pa2}
+C {lab_pin.sym} 760 3460 0 1 {name=l171 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 760 3490 0 1 {name=l172 sig_type=std_logic lab=vdd}
+T {8 x M3} 800 3530 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3490 0 0 {name=M37 w=256u l=0.5u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 3520 0 1 {name=l173 sig_type=std_logic lab=pd2}
+C {lab_pin.sym} 1240 3490 0 0 {name=l174 sig_type=std_logic lab=pk_src}
+C {lab_pin.sym} 1280 3460 0 1 {name=l175 sig_type=std_logic lab=xpk}
+C {lab_pin.sym} 1280 3490 0 1 {name=l176 sig_type=std_logic lab=vdd}
+T {8 x M4} 1320 3530 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} -300 3660 0 0 {name=R4 w=4e-6 l=39e-6 body=vss model=rppd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 3630 0 1 {name=l177 sig_type=std_logic lab=pd2}
+C {lab_pin.sym} -300 3690 0 1 {name=l178 sig_type=std_logic lab=pk_src}
+T {R1/8: the same cascode gate drop} -240 3700 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 3660 0 0 {name=M42 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 3630 0 1 {name=l179 sig_type=std_logic lab=gk}
+C {lab_pin.sym} 200 3660 0 0 {name=l180 sig_type=std_logic lab=xk}
+C {lab_pin.sym} 240 3690 0 1 {name=l181 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 3660 0 1 {name=l182 sig_type=std_logic lab=vss}
+T {regulates xk like M9} 280 3700 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 3660 0 0 {name=M43 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 3690 0 1 {name=l183 sig_type=std_logic lab=gk}
+C {lab_pin.sym} 720 3660 0 0 {name=l184 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 760 3630 0 1 {name=l185 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 760 3660 0 1 {name=l186 sig_type=std_logic lab=vdd}
+T {load, matched to M10} 800 3700 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 3660 0 0 {name=C8 model=cparasitic C=38f spiceprefix=X}
+C {lab_pin.sym} 1260 3630 0 1 {name=l187 sig_type=std_logic lab=gk}
+C {lab_pin.sym} 1260 3690 0 1 {name=l188 sig_type=std_logic lab=vss}
+T {margin of the regulation loop} 1320 3700 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 3830 0 0 {name=M38 w=256u l=8u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 3860 0 1 {name=l189 sig_type=std_logic lab=xpn}
+C {lab_pin.sym} -320 3830 0 0 {name=l190 sig_type=std_logic lab=pa}
+C {lab_pin.sym} -280 3800 0 1 {name=l191 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 3830 0 1 {name=l192 sig_type=std_logic lab=vdd}
+T {8 x M1: 8 Idac from the PMOS diode} -240 3870 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 3830 0 0 {name=M39 w=256u l=0.5u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 3860 0 1 {name=l193 sig_type=std_logic lab=nk}
+C {lab_pin.sym} 200 3830 0 0 {name=l194 sig_type=std_logic lab=iref_src}
+C {lab_pin.sym} 240 3800 0 1 {name=l195 sig_type=std_logic lab=xpn}
+C {lab_pin.sym} 240 3830 0 1 {name=l196 sig_type=std_logic lab=vdd}
+T {8 x M2} 280 3870 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 3830 0 0 {name=M40 w=64u l=2u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 3800 0 1 {name=l197 sig_type=std_logic lab=nk}
+C {lab_pin.sym} 720 3830 0 0 {name=l198 sig_type=std_logic lab=gdg}
+C {lab_pin.sym} 760 3860 0 1 {name=l199 sig_type=std_logic lab=xk2}
+C {lab_pin.sym} 760 3830 0 1 {name=l200 sig_type=std_logic lab=vss}
+T {8 x M7, on the regulated gate of M7} 800 3870 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3830 0 0 {name=M41 w=48u l=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 3800 0 1 {name=l201 sig_type=std_logic lab=xk2}
+C {lab_pin.sym} 1240 3830 0 0 {name=l202 sig_type=std_logic lab=ng2}
+C {lab_pin.sym} 1280 3860 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 3830 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {8 x M12} 1320 3870 0 0 0.18 0.18 {}
+C {vsource.sym} -300 4000 0 0 {name=Vpa2 value=0 savecurrent=false}
+C {lab_pin.sym} -300 3970 0 1 {name=l205 sig_type=std_logic lab=pd2}
+C {lab_pin.sym} -300 4030 0 1 {name=l206 sig_type=std_logic lab=pa2}
+T {PMOS filter-driver diode loop} -240 4040 0 0 0.18 0.18 {}
+C {vsource.sym} 220 4000 0 0 {name=Vng2 value=0 savecurrent=false}
+C {lab_pin.sym} 220 3970 0 1 {name=l207 sig_type=std_logic lab=nk}
+C {lab_pin.sym} 220 4030 0 1 {name=l208 sig_type=std_logic lab=ng2}
+T {NMOS filter-driver diode loop} 280 4040 0 0 0.18 0.18 {}
+C {vsource.sym} 740 4000 0 0 {name=Vgk value=0 savecurrent=false}
+C {lab_pin.sym} 740 3970 0 1 {name=l209 sig_type=std_logic lab=gk}
+C {lab_pin.sym} 740 4030 0 1 {name=l210 sig_type=std_logic lab=gkg}
+T {regulation loop of M34} 800 4040 0 0 0.18 0.18 {}
+T {bypass of R2, wide: little drive at slow_cold} 1320 3040 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 3000 0 0 {name=M30 w=16u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 2970 0 1 {name=l145 sig_type=std_logic lab=pa2}
+C {lab_pin.sym} 720 3000 0 0 {name=l146 sig_type=std_logic lab=byp}
+C {lab_pin.sym} 760 3030 0 1 {name=l147 sig_type=std_logic lab=pa2_f}
+C {lab_pin.sym} 760 3000 0 1 {name=l148 sig_type=std_logic lab=vss}
+T {its junction to vss, diluted by C5, moves the supply rejection of the P line} 800 3040 0 0 0.18 0.18 {}

@@ -63,7 +63,7 @@ C {lab_pin.sym} 720 520 0 0 {name=l30 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 760 490 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 760 520 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {off: loads at vdd} 800 560 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=M9 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=M9 w=6u l=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 490 0 1 {name=l33 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 1240 520 0 0 {name=l34 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 1280 550 0 1 {name=l35 sig_type=std_logic lab=vss}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 760 830 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 760 860 0 1 {name=l62 sig_type=std_logic lab=vdd}
 T {off: PMOS copies at vdd} 800 900 0 0 0.18 0.18 {}
 T {Threshold, positive side: v1p shifted down and v1n up by Idac times 61.6 kOhm each} -400 1120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 1210 0 0 {name=M16 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1210 0 0 {name=M16 w=6u l=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 1180 0 1 {name=l63 sig_type=std_logic lab=xa}
 C {lab_pin.sym} -320 1210 0 0 {name=l64 sig_type=std_logic lab=ng}
 C {lab_pin.sym} -280 1240 0 1 {name=l65 sig_type=std_logic lab=vss}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 1260 1350 0 1 {name=l89 sig_type=std_logic lab=ua}
 C {lab_pin.sym} 1260 1410 0 1 {name=l90 sig_type=std_logic lab=v1n}
 T {0.616 R; its current returns the one R2 draws} 1320 1420 0 0 0.18 0.18 {}
 T {Threshold, negative side} -400 1640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 1730 0 0 {name=M22 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1730 0 0 {name=M22 w=6u l=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 1700 0 1 {name=l91 sig_type=std_logic lab=xb}
 C {lab_pin.sym} -320 1730 0 0 {name=l92 sig_type=std_logic lab=ng}
 C {lab_pin.sym} -280 1760 0 1 {name=l93 sig_type=std_logic lab=vss}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 1260 1870 0 1 {name=l117 sig_type=std_logic lab=ub}
 C {lab_pin.sym} 1260 1930 0 1 {name=l118 sig_type=std_logic lab=v1p}
 T {0.616 R} 1320 1940 0 0 0.18 0.18 {}
 T {Preamplifiers, gain about 10, inputs near vcm at the level} -400 2160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 2250 0 0 {name=M28 w=1.5u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 2250 0 0 {name=M28 w=3u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 2220 0 1 {name=l119 sig_type=std_logic lab=sa}
 C {lab_pin.sym} -320 2250 0 0 {name=l120 sig_type=std_logic lab=ng}
 C {lab_pin.sym} -280 2280 0 1 {name=l121 sig_type=std_logic lab=vss}

@@ -59,13 +59,13 @@ C {lab_pin.sym} 740 450 0 1 {name=l29 sig_type=std_logic lab=prt}
 C {lab_pin.sym} 740 510 0 1 {name=l30 sig_type=std_logic lab=pcc}
 T {0.2 V: core mirrors keep 0.12 V at slow_cold} 800 520 0 0 0.18 0.18 {}
 T {Error amplifier on the 0.7 taps} -400 700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 790 0 0 {name=M8 w=16u l=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 790 0 0 {name=M8 w=48u l=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 760 0 1 {name=l31 sig_type=std_logic lab=ya}
 C {lab_pin.sym} -320 790 0 0 {name=l32 sig_type=std_logic lab=ta}
 C {lab_pin.sym} -280 820 0 1 {name=l33 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -280 790 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {input, weak inversion} -240 830 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 790 0 0 {name=M9 w=16u l=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 790 0 0 {name=M9 w=48u l=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 760 0 1 {name=l35 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 200 790 0 0 {name=l36 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 240 820 0 1 {name=l37 sig_type=std_logic lab=tail}
@@ -83,13 +83,13 @@ C {lab_pin.sym} 1240 790 0 0 {name=l44 sig_type=std_logic lab=va}
 C {lab_pin.sym} 1280 820 0 1 {name=l45 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 1280 790 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {matched to M10} 1320 830 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 960 0 0 {name=M12 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 960 0 0 {name=M12 w=16u l=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 990 0 1 {name=l47 sig_type=std_logic lab=dl}
 C {lab_pin.sym} -320 960 0 0 {name=l48 sig_type=std_logic lab=dl}
 C {lab_pin.sym} -280 930 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 960 0 1 {name=l50 sig_type=std_logic lab=vdd}
 T {load at the density of M17, so dl = pg} -240 1000 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 960 0 0 {name=M13 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 960 0 0 {name=M13 w=16u l=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 990 0 1 {name=l51 sig_type=std_logic lab=ea}
 C {lab_pin.sym} 200 960 0 0 {name=l52 sig_type=std_logic lab=dl}
 C {lab_pin.sym} 240 930 0 1 {name=l53 sig_type=std_logic lab=vdd}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 240 1160 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 1130 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {clears kick once ta passes a threshold} 280 1170 0 0 0.18 0.18 {}
 T {Current-mode bandgap core, 4 uA per branch} -400 1350 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 1440 0 0 {name=M17 w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 1440 0 0 {name=M17 w=64u l=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 1470 0 1 {name=l69 sig_type=std_logic lab=x1}
 C {lab_pin.sym} -320 1440 0 0 {name=l70 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -280 1410 0 1 {name=l71 sig_type=std_logic lab=vdd}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 200 1440 0 0 {name=l74 sig_type=std_logic lab=pcc}
 C {lab_pin.sym} 240 1410 0 1 {name=l75 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 240 1440 0 1 {name=l76 sig_type=std_logic lab=x1}
 T {cascode, own well: no body effect; wide, so its low Vsg leaves M17 in saturation at slow_cold} 280 1480 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 1440 0 0 {name=M19 w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 1440 0 0 {name=M19 w=64u l=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 1470 0 1 {name=l77 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 720 1440 0 0 {name=l78 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 760 1410 0 1 {name=l79 sig_type=std_logic lab=vdd}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 1260 2090 0 1 {name=l124 sig_type=std_logic lab=va}
 C {lab_pin.sym} 1260 2150 0 1 {name=l125 sig_type=std_logic lab=vss}
 T {puts the positive-feedback node below the negative one} 1320 2160 0 0 0.18 0.18 {}
 T {Outputs, Idac = 4 uA} -400 2340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 2430 0 0 {name=M21 w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 2430 0 0 {name=M21 w=64u l=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 2460 0 1 {name=l126 sig_type=std_logic lab=x3}
 C {lab_pin.sym} -320 2430 0 0 {name=l127 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -280 2400 0 1 {name=l128 sig_type=std_logic lab=vdd}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 720 2430 0 0 {name=l135 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 760 2400 0 1 {name=l136 sig_type=std_logic lab=y3}
 C {lab_pin.sym} 760 2430 0 1 {name=l137 sig_type=std_logic lab=y3}
 T {holds y3 at va so M22 sees what M18 sees} 800 2470 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2430 0 0 {name=M24 w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2430 0 0 {name=M24 w=64u l=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 2460 0 1 {name=l138 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 1240 2430 0 0 {name=l139 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1280 2400 0 1 {name=l140 sig_type=std_logic lab=vdd}
@@ -258,7 +258,7 @@ C {lab_pin.sym} 720 2600 0 0 {name=l151 sig_type=std_logic lab=gdg}
 C {lab_pin.sym} 760 2630 0 1 {name=l152 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 760 2600 0 1 {name=l153 sig_type=std_logic lab=vss}
 T {regulated cascode of the diode side} 800 2640 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2600 0 0 {name=M28 w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2600 0 0 {name=M28 w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2570 0 1 {name=l154 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1240 2600 0 0 {name=l155 sig_type=std_logic lab=nag}
 C {lab_pin.sym} 1280 2630 0 1 {name=l156 sig_type=std_logic lab=vss}
@@ -270,7 +270,7 @@ C {lab_pin.sym} -320 2770 0 0 {name=l159 sig_type=std_logic lab=xn}
 C {lab_pin.sym} -280 2800 0 1 {name=l160 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 2770 0 1 {name=l161 sig_type=std_logic lab=vss}
 T {sets xn to one Vgs at 0.25 uA} -240 2810 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 2770 0 0 {name=M30 w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 2770 0 0 {name=M30 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 2800 0 1 {name=l162 sig_type=std_logic lab=gd}
 C {lab_pin.sym} 200 2770 0 0 {name=l163 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 240 2740 0 1 {name=l164 sig_type=std_logic lab=vdd}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 720 2770 0 0 {name=l167 sig_type=std_logic lab=gsg}
 C {lab_pin.sym} 760 2800 0 1 {name=l168 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 760 2770 0 1 {name=l169 sig_type=std_logic lab=vss}
 T {regulated cascode, small: the port swings with vdd} 800 2810 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2770 0 0 {name=M32 w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2770 0 0 {name=M32 w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2740 0 1 {name=l170 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 1240 2770 0 0 {name=l171 sig_type=std_logic lab=nag}
 C {lab_pin.sym} 1280 2800 0 1 {name=l172 sig_type=std_logic lab=vss}
@@ -294,7 +294,7 @@ C {lab_pin.sym} -320 2940 0 0 {name=l175 sig_type=std_logic lab=xs}
 C {lab_pin.sym} -280 2970 0 1 {name=l176 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 2940 0 1 {name=l177 sig_type=std_logic lab=vss}
 T {matched to M29, so xs = xn} -240 2980 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 2940 0 0 {name=M34 w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 2940 0 0 {name=M34 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 2970 0 1 {name=l178 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 200 2940 0 0 {name=l179 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 240 2910 0 1 {name=l180 sig_type=std_logic lab=vdd}
