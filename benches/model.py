@@ -9,6 +9,7 @@ import shutil
 import subprocess
 import sys
 import time
+import warnings
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,7 +21,7 @@ sys.path.insert(0, str(ROOT / "loop"))
 sys.path.insert(0, str(ROOT / "benches" / "model"))
 
 import loop  # noqa: E402
-from decks import CODES, INTEGRATOR, LIMIT, LOOP, OTA2  # noqa: E402
+from decks import CODES, INTEGRATOR, LIMIT, LOOP, OTA2, SERVO  # noqa: E402
 from sadrctrim import measure  # noqa: E402
 
 PERIOD = loop.PERIOD
@@ -46,9 +47,9 @@ LOGIC_DIR = ROOT / "rtl"
 SAMPLING_SIDE = "integrator2"
 SUMMER = "summer"
 
-# the static DAC state of the first integrator's decks and its balancing input
+# the static DAC state of the first integrator's decks and its balancing input, full scale
 DAC_BIT = 1
-BALANCE = 0.4
+BALANCE = 0.8
 
 # v1 levels of the loop deck
 TOGGLES = 13
@@ -64,19 +65,35 @@ BIT_DELAY = 150e-9
 # devices whose noise reaches the input through the DAC current, so the bit multiplies it
 DAC_NOISE = re.compile(r"\.x(ref|dac|bias)\.")
 
+# the DAC-noise bench's deck and the spectrum of its bit=1 state
+DAC_NOISE_DECK = ROOT / "benches" / "dacnoise.sp"
+DAC_SPECTRUM = "dacnoise_spectrum_1"
+
+# flicker sections of the DAC noise, one corner per decade, and the model's own limit on their count
+FLICKER_CORNERS = tuple(10.0**exponent for exponent in range(7))
+FLICKER_SECTIONS = 8
+FIT_PROBES = (100.0, 1e3, 10e3, 100e3, 1e6)
+
 
 def say(text):
     print(text, flush=True)
 
 
 def cores():
-    return max(1, min(len(os.sched_getaffinity(0)), os.cpu_count() or 1))
+    """Cores this bench may fill, at most JOBS when set."""
+    count = min(len(os.sched_getaffinity(0)), os.cpu_count() or 1)
+    if os.environ.get("JOBS"):
+        count = min(count, int(os.environ["JOBS"]))
+    return max(1, count)
 
 
 # ngspice runs
 
-def run_spice(path):
-    """Run one single-thread ngspice deck in its own folder; return its log text and CPU seconds."""
+def run_spice(path, newton=False):
+    """Run one single-thread ngspice deck in its own folder; return its log text and CPU seconds.
+
+    With newton, an operating point that only the transient fallback found fails the run.
+    """
     folder = path.parent
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -89,6 +106,8 @@ def run_spice(path):
                   "could not be simulated", "transient op failed"):
         if fault in text.lower():
             raise RuntimeError(f"{path}: ngspice reports '{fault}' after {cpu:.1f} CPU s; see {folder / 'ngspice.log'}")
+    if newton and "transient op started" in text.lower():
+        raise RuntimeError(f"{path}: an operating point came from the transient fallback; see {folder / 'ngspice.log'}")
     return text, cpu
 
 
@@ -127,27 +146,114 @@ def v1_wave(toggles, ramp):
 def write_decks(folder):
     """One folder per block deck; returns their paths."""
     vdd = os.environ["SIGNOFF_VDD"]
-    common = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "balance": BALANCE, "bit": DAC_BIT}
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    nodeset = folder / "servo" / "nodeset.spice"
+    common = {"header": header, "netlist": netlist, "balance": BALANCE, "bit": DAC_BIT, "nodeset": nodeset}
     wave, stop, _ = v1_wave(TOGGLES, RAMP)
     even = " ".join(str(code) for code in range(0, CODE_COUNT, 2))
     odd = " ".join(str(code) for code in range(1, CODE_COUNT, 2))
+
+    # the DAC-noise bench's own deck, with the corner's models and cells after its title line
+    title, _, body = DAC_NOISE_DECK.read_text().partition("\n")
+    dacnoise = f'{title}\n.include "{header}"\n.include "{netlist}"\n{body}'
+
     texts = {
+        "servo": SERVO.format(**common),
         "integrator": INTEGRATOR.format(**common),
         "codes_low": CODES.format(codes=even, **common),
         "codes_high": CODES.format(codes=odd, **common),
         "loop": LOOP.format(v1_wave=wave, stop=f"{stop:.6e}", tmax=LOOP_TMAX, **common),
         "ota2": OTA2.format(**common),
         "limit": LIMIT.format(**common),
+        "dacnoise": dacnoise,
     }
     paths = {}
     for name, text in texts.items():
         (folder / name).mkdir(parents=True, exist_ok=True)
-        (folder / name / "taus.txt").unlink(missing_ok=True)
+        for stale in ("taus.txt", "servo.raw", "nodeset.spice", DAC_SPECTRUM):
+            (folder / name / stale).unlink(missing_ok=True)
         path = folder / name / f"{name}.sp"
         path.write_text(text)
         paths[name] = path
     say(f"model: {len(paths)} block decks at {os.environ['SIGNOFF_CORNER']}, {vdd} V, {os.environ['SIGNOFF_TEMP']} C")
     return paths
+
+
+def run_decks(paths):
+    """Run the servo deck, then the decks that start from its state, beside the others; returns outcomes by name."""
+    workers = max(1, min(SPICE_WORKERS, cores(), len(paths)))
+    say(f"model: running {len(paths)} ngspice decks, {workers} at a time")
+    after_servo = ("integrator", "codes_low", "codes_high")
+    newton = ("servo",) + after_servo
+    with ThreadPoolExecutor(workers) as pool:
+        # servo first, and the independent decks behind it
+        pending = {"servo": pool.submit(run_spice, paths["servo"], True)}
+        for name in ("loop", "limit", "dacnoise", "ota2"):
+            pending[name] = pool.submit(run_spice, paths[name], name in newton)
+
+        # nodeset from the servo's last point, then the decks that include it
+        try:
+            pending["servo"].result()
+        except Exception:
+            pool.shutdown(cancel_futures=True)
+            raise
+        state = servo_state(paths["servo"].parent / "servo.raw", paths["servo"].parent / "nodeset.spice")
+        for name in after_servo:
+            pending[name] = pool.submit(run_spice, paths[name], True)
+        outcomes = {name: future.result() for name, future in pending.items()}
+    return outcomes, state
+
+
+def read_raw(path):
+    """Names and values of an ASCII rawfile, one row per point."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise RuntimeError(f"{path}: {error}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [line.split()[1] for line in lines[start:start + count]]
+        values = lines.index("Values:") + 1
+        numbers = " ".join(lines[values:]).split()
+        table = np.array([float(word) for word in numbers]).reshape(points, count + 1)[:, 1:]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise RuntimeError(f"{path}: not an ASCII rawfile ({error})") from None
+    if np.isnan(table).any():
+        raise RuntimeError(f"{path}: NaN in the rawfile")
+    return names, table
+
+
+def servo_state(raw_path, nodeset_path):
+    """Check the servo sweep's last point, write its node voltages as a nodeset and return its figures."""
+    names, table = read_raw(raw_path)
+    last = dict(zip(names, table[-1]))
+    strength = last.get("v(v-sweep)", last.get("v(strength)"))
+    if strength is None or abs(strength - 1.0) > 1e-6:
+        raise RuntimeError(f"{raw_path}: the servo sweep did not reach full strength")
+
+    # circuit nodes only, since the devices' own internal nodes take no nodeset
+    lines = [f".nodeset v({name[2:-1]})={value:.9e}\n" for name, value in last.items()
+             if name.startswith("v(") and "#" not in name and not name.startswith("v(n.") and name != "v(v-sweep)"]
+    nodeset_path.write_text("* first integrator's state at full servo strength\n" + "".join(lines))
+
+    state = {
+        "v1": last["v(v1p)"] - last["v(v1n)"],
+        "v1cm": (last["v(v1p)"] + last["v(v1n)"]) / 2 - last["v(vcm)"],
+        "vcm": last["v(vcm)"],
+        "ib_ota1": last["i(vsense_ota1)"],
+        "ib_ota2": last["i(vsense_ota2)"],
+        "ib_ref": last["i(vsense_ref)"],
+        "idac": abs(last["i(vsense_dacn)"] - last["i(vsense_dacp)"]) / 2,
+        "nodes": len(lines),
+    }
+    say(f"model: servo state, {len(lines)} nodes: v1 {state['v1'] * 1e3:+.3f} mV, common mode {state['v1cm'] * 1e3:+.2f} mV "
+        f"from vcm {state['vcm']:.4f} V; bias {state['ib_ota1'] * 1e6:.3f}, {state['ib_ota2'] * 1e6:.3f} and "
+        f"{state['ib_ref'] * 1e6:.3f} uA (OTA1, OTA2, reference); Idac {state['idac'] * 1e6:.4f} uA")
+    if abs(state["v1"]) > 0.05 or abs(state["v1cm"]) > 0.05:
+        raise RuntimeError(f"{raw_path}: v1 is not within 50 mV of vcm at full servo strength")
+    return state
 
 
 # block figures
@@ -324,14 +430,110 @@ def spectrum_fit(path):
     return white * (BAND_HZ - 20), knee * math.log(BAND_HZ / 20)
 
 
+def dac_spectrum(path):
+    """Frequency and density (V/rtHz) of the DAC-noise spectrum, which must run from 10 Hz to 10 MHz."""
+    path = Path(path)
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")
+            table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError, UserWarning) as error:
+        raise RuntimeError(f"{path}: {error}") from None
+    if table.shape[1] != 2 or table.shape[0] < 20:
+        raise RuntimeError(f"{path}: not a table of frequency and density")
+    frequency, density = table.T
+    if not np.isfinite(table).all():
+        raise RuntimeError(f"{path}: a density or frequency is not a number")
+    if np.any(np.diff(frequency) <= 0) or np.any(density <= 0):
+        raise RuntimeError(f"{path}: frequencies do not rise or a density is not positive")
+    if frequency[0] > 10.5 or frequency[-1] < 9.5e6:
+        raise RuntimeError(f"{path}: spectrum from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, not 10 Hz to 10 MHz")
+    return frequency, density
+
+
+def nonnegative_least_squares(matrix, target):
+    """Lawson and Hanson's active-set solution of least |matrix x - target| with every x >= 0."""
+    scale = np.linalg.norm(matrix, axis=0)
+    matrix = matrix / scale
+    count = matrix.shape[1]
+    solution = np.zeros(count)
+    passive = np.zeros(count, dtype=bool)
+    for _ in range(3 * count):
+        gradient = matrix.T @ (target - matrix @ solution)
+        if passive.all() or gradient[~passive].max() <= 1e-12 * np.abs(gradient).max():
+            break
+        passive[np.argmax(np.where(passive, -np.inf, gradient))] = True
+        while True:
+            trial = np.zeros(count)
+            trial[passive] = np.linalg.lstsq(matrix[:, passive], target, rcond=None)[0]
+            if (trial[passive] > 0).all():
+                solution = trial
+                break
+            blocked = passive & (trial <= 0)
+            step = np.min(solution[blocked] / (solution[blocked] - trial[blocked]))
+            solution = solution + step * (trial - solution)
+            passive &= solution > 0
+            solution[~passive] = 0.0
+    return solution / scale
+
+
+def section_density(frequency, corner, rms=1.0):
+    """One-sided power density of a first-order process updated once a period, rms at its corner."""
+    pole = math.exp(-2 * math.pi * corner * PERIOD)
+    angle = 2 * math.pi * np.asarray(frequency) * PERIOD
+    return rms**2 * 2 * PERIOD * (1 - pole**2) / (1 - 2 * pole * np.cos(angle) + pole**2)
+
+
+def fit_dac_noise(frequency, density, corners=FLICKER_CORNERS):
+    """White density and flicker sections (corner, rms) fitted to a spectrum up to half the clock rate.
+
+    The white power and the sections' powers are fitted together with none negative, each point weighted
+    by its own power, so the fit holds its relative error over five decades.
+    """
+    inside = (frequency >= 10) & (frequency <= FS_HZ / 2)
+    power = density[inside] ** 2
+    basis = np.column_stack([np.ones(inside.sum())] + [section_density(frequency[inside], corner) for corner in corners])
+    weights = nonnegative_least_squares(basis / power[:, None], np.ones(inside.sum()))
+    white = math.sqrt(weights[0])
+    sections = [(corner, math.sqrt(weight)) for corner, weight in zip(corners, weights[1:])]
+    return white, sections
+
+
+def fitted_density(frequency, white, sections):
+    """Density (V/rtHz) of a fitted white part and flicker sections."""
+    power = white**2 + sum(section_density(frequency, corner, rms) for corner, rms in sections)
+    return np.sqrt(power)
+
+
+def band_rms(frequency, density, low=20.0, high=BAND_HZ):
+    """rms of a density over a band, on the spectrum's own points."""
+    inside = (frequency >= low) & (frequency <= high)
+    return math.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside]))
+
+
+def dac_noise_parameters(path):
+    """The model's DAC-noise parameters from the DAC-noise deck's spectrum, with the fit printed against it."""
+    frequency, density = dac_spectrum(path)
+    white, sections = fit_dac_noise(frequency, density)
+    floor = float(np.sqrt(np.mean(density[(frequency >= 200e3) & (frequency <= FS_HZ / 2)] ** 2)))
+    static = band_rms(frequency, density)
+    say(f"  DAC current noise ({path.name}, at the input): {static * 1e6:.1f} uV rms from 20 Hz to 20 kHz, "
+        f"floor {floor * 1e9:.0f} nV/rtHz from 200 kHz to {FS_HZ / 2e6:.2f} MHz, fitted white {white * 1e9:.0f} nV/rtHz")
+    say("  flicker sections: " + ", ".join(f"{corner:.0f} Hz {rms * 1e6:.2f} uV" for corner, rms in sections))
+    say("  fit against the simulated spectrum:")
+    say("    frequency     simulated    fitted   ratio")
+    for probe in FIT_PROBES:
+        simulated = math.exp(np.interp(math.log(probe), np.log(frequency), np.log(density)))
+        fitted = float(fitted_density(probe, white, sections))
+        say(f"    {probe:9.0f} Hz {simulated * 1e9:8.1f} nV {fitted * 1e9:8.1f} nV  {fitted / simulated:6.3f}")
+    return white, sections, static
+
+
 def block_parameters(folder):
-    """Run every block deck at the corner and return the model's parameters with the CPU seconds."""
+    """Run every block deck at the corner; returns the model's parameters, the CPU seconds and the DAC noise's static in-band rms."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     paths = write_decks(folder)
-    workers = max(1, min(SPICE_WORKERS, cores(), len(paths)))
-    say(f"model: running {len(paths)} ngspice decks, {workers} at a time")
-    with ThreadPoolExecutor(workers) as pool:
-        outcomes = dict(zip(paths, pool.map(run_spice, paths.values())))
+    outcomes, state = run_decks(paths)
     cpu = sum(spent for _, spent in outcomes.values())
     for name, (_, spent) in outcomes.items():
         say(f"  {name}: {spent:.1f} CPU s")
@@ -367,8 +569,9 @@ def block_parameters(folder):
     white_power, flicker_power = spectrum_fit(folder / "integrator" / "noise_spectrum.txt")
     squares = sum(value**2 for value, _ in devices.values())
     dac_share = sum(value**2 for name, (value, _) in devices.items() if DAC_NOISE.search(name)) / squares
-    flicker_dac = math.sqrt(dac_share) * total
-    additive = math.sqrt(max(total**2 - flicker_dac**2, 0.0))
+    static_dac = math.sqrt(dac_share) * total
+    additive = math.sqrt(max(total**2 - static_dac**2, 0.0))
+    dac_white, sections, dac_static = dac_noise_parameters(folder / "dacnoise" / DAC_SPECTRUM)
 
     # DAC, calibration cell and limit
     limits = found["limit"]
@@ -423,11 +626,12 @@ def block_parameters(folder):
         "offset": offset,
         "comparator_noise": comparator_noise,
         "input_noise": additive,
-        "dac_noise": flicker_dac,
-        # assumed corner of the noise on Idac R (flicker-like), not simulated
-        "dac_corner": 2e3,
+        "dac_white": dac_white,
         "search_dither": 0.0,
     }
+    for index, (corner, rms) in enumerate(sections):
+        params[f"flicker_hz_{index}"] = corner
+        params[f"flicker_rms_{index}"] = rms
     for code in range(CODE_COUNT):
         params[f"tau_{code}"] = taus[code]
 
@@ -444,14 +648,15 @@ def block_parameters(folder):
     say(f"  noise (.noise, 20 Hz to 20 kHz, static DAC state bit={DAC_BIT}, an estimate): {total * 1e6:.1f} uV rms at the input; "
         f"fit W + K/f: white {math.sqrt(white_power) * 1e6:.1f} uV, flicker {math.sqrt(flicker_power) * 1e6:.1f} uV; "
         f"{white * 1e9:.0f} nV/rtHz median from 10 to 20 kHz; reference, DAC and bias devices {dac_share:.1%} of the power")
-    say(f"  model noise: {additive * 1e6:.1f} uV rms added white at the input, {flicker_dac * 1e6:.1f} uV from the reference, "
-        f"DAC and bias devices moving Idac R, so multiplied by the bit")
+    say(f"  model noise: {additive * 1e6:.1f} uV rms added white at the input (resistors and OTA1), and the DAC current's "
+        f"spectrum ({dac_static * 1e6:.1f} uV static in band, against {static_dac * 1e6:.1f} uV from this deck's devices) "
+        f"on Idac R, multiplied by the bit")
     say("  largest noise contributions, share of the in-band input noise power:")
     for name, (value, flicker) in sorted(devices.items(), key=lambda item: -item[1][0])[:12]:
         say(f"    {name:42s} {value * 1e6:7.1f} uV  {value**2 / squares:6.1%}  flicker {flicker * 1e6:6.1f} uV")
     say(f"noise_uv = {total * 1e6:.2f}")
     say(f"noise_white_uv = {math.sqrt(white_power) * 1e6:.2f}")
-    return params, cpu
+    return params, cpu, dac_static
 
 
 def loop_ratio(section, key):
@@ -642,7 +847,7 @@ def main():
     started = time.time()
 
     # block simulations and the params file
-    params, spice_cpu = block_parameters(folder)
+    params, spice_cpu, dac_static = block_parameters(folder)
     params_path = folder / "model.params"
     write_params(params, params_path)
     say(f"model: wrote {params_path}")
@@ -694,7 +899,8 @@ def main():
     say("  amplitude sweep at code " + str(codes[0]) + ": " + ", ".join(f"{level} dBFS {value:.1f} dB" for level, value in sweep.items()))
 
     # the same tone with every .noise contribution added at the input, as the static DAC state reads it
-    static = dict(params, input_noise=math.hypot(params["input_noise"], params["dac_noise"]), dac_noise=0.0)
+    static = dict(params, input_noise=math.hypot(params["input_noise"], dac_static), dac_white=0.0)
+    static.update({name: 0.0 for name in params if name.startswith("flicker_rms_")})
     static_path = folder / "model_static_noise.params"
     write_params(static, static_path)
     static_sndr, counts = tone_sndr(executable, folder, static_path, codes[0], TONE_DBFS, 0, "tone_static")
@@ -736,7 +942,7 @@ def model_densities(inputs, folder, params_path=None, startup=16, settle=16, tap
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if params_path is None:
-        params, _ = block_parameters(folder)
+        params, _, _ = block_parameters(folder)
         params_path = folder / "model.params"
         write_params(params, params_path)
     executable = build_model(folder, [])

@@ -8,6 +8,7 @@ module sadrctrim_model (
 );
 
   localparam real PI = 3.14159265358979323846;
+  localparam int SECTIONS = 8;
 
   // circuit figures, set from the +params file
   real period        = 390.625e-9;
@@ -34,8 +35,9 @@ module sadrctrim_model (
   real comparator_noise = 0.0;
   real input_noise   = 0.0;
   real search_dither = 0.0;
-  real dac_noise     = 0.0;
-  real dac_corner    = 2.0e3;
+  real dac_white     = 0.0;
+  real flicker_hz [0:SECTIONS-1];
+  real flicker_rms [0:SECTIONS-1];
 
   // run settings
   real dc_fs     = 0.0;
@@ -51,7 +53,8 @@ module sadrctrim_model (
   longint unsigned periods = 0;
   longint unsigned limit_count = 0;
   longint unsigned clip_count = 0;
-  real drift = 0.0;
+  real flicker [0:SECTIONS-1];
+  real flicker_pole [0:SECTIONS-1];
   real v1_peak = 0.0;
   real v2_peak = 0.0;
 
@@ -60,6 +63,10 @@ module sadrctrim_model (
     integer seed;
     for (int index = 0; index < 16; index++)
       tau[index] = 100.0e3 * (7.28e-12 + index * 0.34e-12);
+    for (int index = 0; index < SECTIONS; index++) begin
+      flicker_hz[index] = 1.0;
+      flicker_rms[index] = 0.0;
+    end
     bit_out = 1'b1;
 
     if ($value$plusargs("params=%s", path))
@@ -72,6 +79,12 @@ module sadrctrim_model (
       state = state ^ (64'(unsigned'(seed)) * 64'h9E3779B97F4A7C15);
     for (int index = 0; index < 8; index++)
       void'(random_word());
+
+    // start every flicker section in its steady state, since the slowest outlasts a record
+    for (int index = 0; index < SECTIONS; index++) begin
+      flicker_pole[index] = $exp(-2.0 * PI * flicker_hz[index] * period);
+      flicker[index] = flicker_rms[index] * gaussian();
+    end
   end
 
   // read "name value" lines
@@ -105,6 +118,15 @@ module sadrctrim_model (
         tau[index] = value;
         return;
       end
+    for (int index = 0; index < SECTIONS; index++)
+      if (name == $sformatf("flicker_hz_%0d", index)) begin
+        flicker_hz[index] = value;
+        return;
+      end
+      else if (name == $sformatf("flicker_rms_%0d", index)) begin
+        flicker_rms[index] = value;
+        return;
+      end
     if (name == "period") period = value;
     else if (name == "full_scale") full_scale = value;
     else if (name == "band") band = value;
@@ -128,8 +150,7 @@ module sadrctrim_model (
     else if (name == "comparator_noise") comparator_noise = value;
     else if (name == "input_noise") input_noise = value;
     else if (name == "search_dither") search_dither = value;
-    else if (name == "dac_noise") dac_noise = value;
-    else if (name == "dac_corner") dac_corner = value;
+    else if (name == "dac_white") dac_white = value;
     else begin
       $display("sadrctrim_model: unknown parameter %s", name);
       $fatal(1);
@@ -159,7 +180,7 @@ module sadrctrim_model (
 
   // one modulator period per rising edge
   always @(posedge clk) begin
-    real alpha, decision, bit_now, rising, input_volts, dac_volts, white, gain, excess, next_v2, pole;
+    real alpha, decision, bit_now, rising, input_volts, dac_volts, white, gain, excess, next_v2, dac_error;
 
     // decide on the sampled integrator outputs
     decision = b1 * v1 + b2 * v2 + offset + comparator_noise * gaussian();
@@ -179,15 +200,19 @@ module sadrctrim_model (
     next_v2 = (v2 * (1.0 + 1.0 / ota2_gain) + k2 * v1) / (1.0 + (1.0 + k2) / ota2_gain);
     v2 = next_v2;
 
-    // move Idac R by the reference's noise
-    // The bit multiplies this noise, so it is not input noise. A one-pole process whose rms is dac_noise
-    // stands in for the flicker-dominated .noise of the reference, DAC and bias devices.
-    pole = $exp(-2.0 * PI * dac_corner * period);
-    drift = pole * drift + dac_noise * $sqrt(1.0 - pole * pole) * gaussian();
+    // move Idac R by the DAC current's noise, which the bit multiplies
+    // dac_white is the density at the input, so one period's mean has the variance dac_white^2 / (2 T).
+    dac_error = dac_white * $sqrt(1.0 / (2.0 * period)) * gaussian();
+    for (int index = 0; index < SECTIONS; index++)
+      if (flicker_rms[index] > 0.0) begin
+        flicker[index] = flicker_pole[index] * flicker[index]
+                       + flicker_rms[index] * $sqrt(1.0 - flicker_pole[index] * flicker_pole[index]) * gaussian();
+        dac_error = dac_error + flicker[index];
+      end
 
     // NRZ DAC: the sampling-to-DAC delay and OTA1's settling keep the old bit for part of the period
     excess = loop_delay + 1.0 / (2.0 * PI * ota1_gbw * period);
-    dac_volts = (full_scale * idac_r / 0.4 + drift) * ((1.0 - excess) * bit_now + excess * previous + asymmetry * rising);
+    dac_volts = (full_scale * idac_r / 0.4 + dac_error) * ((1.0 - excess) * bit_now + excess * previous + asymmetry * rising);
 
     // first integrator: alpha = T / (R C(code)), leaking through OTA1's gain at the present swing
     alpha = period / tau[code];

@@ -1,7 +1,13 @@
 # Block decks of the model bench
 
-# First integrator at a code with its bias and reference, as both integrator decks place it
-FIRST_INTEGRATOR = """xbias ib_ota1 ib_ota2 ib_ref vcm vdd 0 bias
+# First integrator at a code with its bias, reference and static DAC, as the servo, integrator and tau
+# decks place it. The input carries the DAC's static current around vcm, so the servo only takes up the
+# mismatch. The servo sets v1 to a target at DC only, through a 1 F filter, so it is open in every AC and
+# noise analysis, and its strength is a source that the servo deck sweeps from 0 to 1.
+FIRST_INTEGRATOR = """xbias bias_ota1 bias_ota2 bias_ref vcm vdd 0 bias
+vsense_ota1 bias_ota1 ib_ota1 0
+vsense_ota2 bias_ota2 ib_ota2 0
+vsense_ref bias_ref ib_ref 0
 xload2 ib_ota2 ib_ota2 0 0 sg13_lv_nmos w=2u l=1u
 xref ib_ref iref_src iref_snk vdd 0 reference
 
@@ -11,43 +17,61 @@ vd1 d1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
 vd2 d2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
 vd3 d3 0 {{vdd*floor(code/8)}}
 xint inp inn vgp vgn v1p v1n vcm vcm d0 d1 d2 d3 0 vcm ib_ota1 vdd 0 integrator1
+
+* DC path and servo, bench only
+rdcp v1n vgp 5meg noisy=0
+rdcn v1p vgn 5meg noisy=0
+vtarget target 0 0
+vstrength strength 0 1
+bserr sin 0 v = v(v1p) - v(v1n) - v(target)
+rservo sin sflt 1meg noisy=0
+cservo sflt 0 1
+bservo vgp vgn i = v(strength)*1e-5*tanh(200*v(sflt))
+
+* DAC held static
+xdac dacp dacn bit bitb 0 iref_src iref_snk vdd 0 dac
+vsense_dacp vgp dacp 0
+vsense_dacn vgn dacn 0
+ebit bit 0 vdd 0 {{bitv}}
+ebitb bitb 0 vdd 0 {{1-bitv}}
+
+* differential input around vcm
+vdif dif 0 dc 0 ac 1
+binp srcp 0 v = v(vcm) + {balance}/2 + v(dif)/2
+binn srcn 0 v = v(vcm) - {balance}/2 - v(dif)/2
+rinp srcp inp 1k noisy=0
+rinn srcn inn 1k noisy=0
+vdd vdd 0 {{vdd}}
 """
 
-# First integrator with DAC, reference and bias: OTA1, tau at code 7, .noise and the output transfer.
-# The bench's DC path is noiseless, and a servo through a 1 F filter sets v1 to a target at DC only, so
-# it is open in every AC and noise analysis. The sparse solver is kept, since KLU breaks .noise.
-INTEGRATOR = """* model bench: first integrator with DAC, reference and bias
+# Servo brought in by continuation at code 7: Newton fails at slow_cold with the servo's loop closed from
+# the start, and the transient fallback cannot move a 1 F filter. The last point is the nodeset of the
+# integrator and tau decks.
+SERVO = """* model bench: first integrator's operating point by continuation
 .include "{header}"
 .include "{netlist}"
 .param code=7 bitv={bit}
 
 """ + FIRST_INTEGRATOR + """
-* DC path and servo, bench only
-rdcp v1n vgp 5meg noisy=0
-rdcn v1p vgn 5meg noisy=0
-vtarget target 0 0
-bserr sin 0 v = v(v1p) - v(v1n) - v(target)
-rservo sin sflt 1meg noisy=0
-cservo sflt 0 1
-bservo vgp vgn i = 1e-5*tanh(200*v(sflt))
-
-* DAC held static
-xdac vgp vgn bit bitb 0 iref_src iref_snk vdd 0 dac
-ebit bit 0 vdd 0 {{bitv}}
-ebitb bitb 0 vdd 0 {{1-bitv}}
-
-* differential input around the static DAC current
-vdif dif 0 dc 0 ac 1
-binp srcp 0 v = 0.6 + {balance}/2 + v(dif)/2
-binn srcn 0 v = 0.6 - {balance}/2 - v(dif)/2
-rinp srcp inp 1k noisy=0
-rinn srcn inn 1k noisy=0
-vdd vdd 0 {{vdd}}
-
 .control
-* ramp the supplies in the fallback, which the reference's pnp needs at slow_cold
-optran 1 1 1 100n 500u 100u
+* sweep the servo's strength from 0 to 1, each point from the last
+dc vstrength 0 1 0.05
+set filetype=ascii
+write servo.raw
+.endc
+.end
+"""
 
+# OTA1, tau at code 7, .noise and the output transfer from the servo deck's state. The sparse solver is
+# kept, since KLU breaks .noise.
+INTEGRATOR = """* model bench: first integrator with DAC, reference and bias
+.include "{header}"
+.include "{netlist}"
+.include "{nodeset}"
+.param code=7 bitv={bit}
+
+""" + FIRST_INTEGRATOR + """
+.control
 * check the operating point
 op
 let v1dc = v(v1p) - v(v1n)
@@ -90,47 +114,23 @@ wrdata transfer_down.txt v1 vg
 .end
 """
 
-# tau of the other codes from the input transfer at 10 kHz
+# tau of the other codes from the input transfer at 10 kHz, each from the servo deck's state
 CODES = """* model bench: first integrator tau by code
 .include "{header}"
 .include "{netlist}"
-.param code=0
+.include "{nodeset}"
+.param code=0 bitv={bit}
 
-""" + FIRST_INTEGRATOR + """rdcp v1n vgp 5meg
-rdcn v1p vgn 5meg
-eservo sin 0 v1p v1n 1
-rservo sin sflt 1meg
-cservo sflt 0 1
-bservo vgp vgn i = 2e-4*v(sflt)
-xdac vgp vgn bit bitb 0 iref_src iref_snk vdd 0 dac
-ebit bit 0 vdd 0 {{vdd}}
-ebitb bitb 0 vdd 0 0
-vdif dif 0 dc 0 ac 1
-binp srcp 0 v = 0.6 + {balance}/2 + v(dif)/2
-binn srcn 0 v = 0.6 - {balance}/2 - v(dif)/2
-rinp srcp inp 1k
-rinn srcn inn 1k
-vdd vdd 0 {{vdd}}
-
+""" + FIRST_INTEGRATOR + """
 .control
-optran 1 1 1 100n 500u 100u
-set checked = 0
 foreach code {codes}
   alterparam code=$code
   reset
 
-  * Check the first code's operating point, and stop at once where the fallback gave none: every later
-  * code would take the same fallback and fail the same way.
-  if $checked = 0
-    let settled = 0
-    op
-    let settled = abs(v(v1p) - v(v1n)) lt 0.05
-    if settled = 0
-      echo "codes: no operating point at code $code"
-      quit 1
-    end
-    set checked = 1
-  end
+  * check each operating point
+  op
+  let v1dc = v(v1p) - v(v1n)
+  echo "op_v1_$code = $&v1dc"
   ac lin 1 10k 10k
   let h = mag(v(v1p) - v(v1n))
   let tau = 1/(2*pi*1e4*h)
@@ -246,17 +246,18 @@ xload1 ib_ota1 ib_ota1 0 0 sg13_lv_nmos w=2u l=1u
 xload2 ib_ota2 ib_ota2 0 0 sg13_lv_nmos w=2u l=1u
 xref ib_ref iref_src iref_snk vdd 0 reference
 xdac outp outn bit bitb dcal iref_src iref_snk vdd 0 dac
-voutp outp 0 0.6
-voutn outn 0 0.6
+bhold hold 0 v = v(vcm)
+voutp outp hold 0
+voutn outn hold 0
 ebit bit 0 vdd 0 {{bitv}}
 ebitb bitb 0 vdd 0 {{1-bitv}}
 edcal dcal 0 vdd 0 {{calv}}
 
-* input leg as in the integrator, 0.4 V across
+* input leg as in the integrator, 0.4 V across from vcm
 xrin1 rin_top rin_mid 0 rppd w=2u l=386.6u m=1 b=0
 xrin2 rin_mid rin_bot 0 rppd w=2u l=386.6u m=1 b=0
-vrin_top rin_top 0 1.0
-vrin_bot rin_bot 0 0.6
+vrin_top rin_top hold 0.4
+vrin_bot rin_bot hold 0
 
 * limit in calibration mode, outputs held at vcm
 xlim v1p v1n lgp lgn iref_snk cal vdd 0 limit
