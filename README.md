@@ -214,23 +214,35 @@ switched-capacitor second integrator with OTA2's finite gain, and integrates the
 resonator path into v1 with alpha = T/tau(code). OTA1's finite gain makes the first integrator leak, its gain
 falls with the swing (curvature from its output transfer) and v1 stops at its output range. The DAC keeps
 the previous bit for the sampling-to-DAC delay plus OTA1's settling time (1/(2 pi GBW)), and its rising edge
-carries the measured edge asymmetry. In calibration mode the input is switched off (90 dB of isolation,
+carries the measured edge asymmetry. The DAC current's noise moves Idac R, so the bit multiplies it: a white
+part, drawn afresh each period with the variance `dac_white`² / 2T, and a flicker part, the sum of first-order
+sections (`flicker_hz_N`, `flicker_rms_N`, at most eight) that start in their steady state. In calibration mode the input is switched off (90 dB of isolation,
 the limit of the `calibration_isolation` row), the calibration cell adds its measured fraction of Idac,
 and v1 is held at the limit's level.
 
-`benches/model.py` is the `model` bench. At the corner that signoff sets it runs six short block decks
-(at most four ngspice runs at once, one thread each) and writes the parameter file:
+`benches/model.py` is the `model` bench. At the corner that signoff sets it runs eight short block decks
+(at most four ngspice runs at once, one thread each, fewer when `JOBS` is set) and writes the parameter file.
+The first integrator's decks hold the DAC in one state, balance its current with a full-scale input around
+vcm and set v1 to zero with a DC servo behind a 1 F filter. Newton fails when that servo acts from the start
+(at slow_cold), so the servo deck sweeps the servo's strength from 0 to 1 and its last point is the nodeset of
+the integrator and tau decks. Those decks fail if an operating point comes from the transient fallback. The
+bench prints the servo deck's state: v1 and its common mode against vcm, the three bias currents and Idac.
 
 | parameter | from |
 |---|---|
 | `tau_0` to `tau_15` | first integrator with DAC, reference and bias: input transfer at 10 kHz at each code |
 | `ota1_gain`, `ota1_gbw` | the same deck: OTA1's own transfer in the AC sweep (10 Hz, and 1 MHz times the gain there) |
 | `ota1_compression`, `ota1_range` | the same deck: a servo sweeps v1 through the DC path, and OTA1's input is read at each swing |
-| `input_noise`, `dac_noise` | the same deck: `.noise` from 20 Hz to 20 kHz (sparse solver, as KLU breaks `.noise`), an estimate |
+| `input_noise` | the same deck: `.noise` from 20 Hz to 20 kHz (sparse solver, as KLU breaks `.noise`) without the reference, DAC and bias devices, an estimate |
+| `dac_white`, `flicker_hz_N`, `flicker_rms_N` | the `dacnoise` bench's own deck: the spectrum at bit=1 from 10 Hz to 10 MHz, fitted up to fs/2 |
 | `idac_r`, `cal_ratio`, `limit_level` | DAC and limit deck: Idac times an input leg, the calibration cell, and v1 at half the limit's current |
 | `loop_delay`, `asymmetry`, `offset` | summer, comparator, latch and DAC with v1 toggling by 2 mV, then a staircase of 0.2 mV steps |
 | `ota2_gain` | second integrator in its integrating phase, as in the `integrator2` bench |
 | `k2`, `b2`, `comparator_noise` | capacitor sizes in the netlist; the comparator noise is kT/C of the summing capacitors, an estimate |
+
+The DAC-noise fit takes one flicker section a decade from 1 Hz to 1 MHz and the white power together, none
+negative, with each point weighted by its own power. A sum of one section a decade follows 1/f within about
+6%. The bench prints the fit against the simulated spectrum at 100 Hz, 1 kHz, 10 kHz, 100 kHz and 1 MHz.
 
 The bench then builds the model once in Verilator, with the calibration logic when `rtl/sadrctrim_cal.sv`
 is present. Without it the search is `loop.search` in Python on the P values of the model's records, and the
@@ -243,13 +255,10 @@ prints, for information, the searches with a -60 dBFS tone at the input, with th
 reset in the middle of the search. The density bench calls `agreement()` of the same file at typical and
 prints `agreement_fs`, the largest difference between the model's and the transistors' densities.
 
-Reference noise sets the model's SNDR. With the DAC held in one state, `.noise` gives 375 uV rms in the band
-at the input at typical (122 uV of it white, about 860 nV/rtHz), against the 30 uV budget, and 99.9% of it
-comes from the reference, DAC and bias devices, mostly the flicker noise of the reference's PMOS devices
-xm19, xm13 and xm12. That noise moves Idac, so in operation the bit multiplies it and it does not add to
-the input. The model applies it to Idac R as a low-frequency process, and the -6 dBFS tone then reads
-66.0 dB, because the noise modulates the tone itself. Added at the input, as the static `.noise` reads it,
-the same noise would give 57.9 dB. Without any circuit noise the model gives 73.0 dB.
+Noise of the DAC current sets the model's SNDR while the reference is noisy. The bit multiplies it, so its
+flicker part modulates the tone and its white part near fs/2 is folded into the band by the bit's
+quantization noise. The bench also prints, for information, the tone with the whole static in-band figure
+added at the input instead. Without any circuit noise the model gives 73.0 dB.
 
 ## Layout
 
