@@ -205,7 +205,7 @@ T {Gate-line filters} -400 2430 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} -300 2520 0 0 {name=R2 w=0.5e-6 l=735e-6 body=vdd model=rhigh spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 2490 0 1 {name=l115 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} -300 2550 0 1 {name=l116 sig_type=std_logic lab=pa2_f}
-T {2 MOhm: 0.8 kHz with C5; short, as M3's gate leakage drops across it} -240 2560 0 0 0.18 0.18 {}
+T {2 MOhm: 0.8 kHz with C5; short, as M3 gate leakage drops across it} -240 2560 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 220 2520 0 0 {name=C5 w=258e-6 l=258e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 220 2490 0 1 {name=l117 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 2550 0 1 {name=l118 sig_type=std_logic lab=pa2_f}
@@ -250,11 +250,11 @@ C {lab_pin.sym} 240 2970 0 1 {name=l141 sig_type=std_logic lab=bypb}
 C {lab_pin.sym} 200 3000 0 0 {name=l142 sig_type=std_logic lab=byp}
 C {lab_pin.sym} 240 3030 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 3000 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3000 0 0 {name=M31 w=32u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3000 0 0 {name=M31 w=64u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 3030 0 1 {name=l149 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 1240 3000 0 0 {name=l150 sig_type=std_logic lab=bypb}
 C {lab_pin.sym} 1280 2970 0 1 {name=l151 sig_type=std_logic lab=pa2_f}
-C {lab_pin.sym} 1280 3000 0 1 {name=l152 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 3000 0 1 {name=l152 sig_type=std_logic lab=pa2}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 3170 0 0 {name=M32 w=16u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 3140 0 1 {name=l153 sig_type=std_logic lab=ng2}
 C {lab_pin.sym} -320 3170 0 0 {name=l154 sig_type=std_logic lab=byp}
@@ -342,10 +342,16 @@ C {vsource.sym} 740 4000 0 0 {name=Vgk value=0 savecurrent=false}
 C {lab_pin.sym} 740 3970 0 1 {name=l209 sig_type=std_logic lab=gk}
 C {lab_pin.sym} 740 4030 0 1 {name=l210 sig_type=std_logic lab=gkg}
 T {regulation loop of M34} 800 4040 0 0 0.18 0.18 {}
-T {bypass of R2, wide: little drive at slow_cold} 1320 3040 0 0 0.18 0.18 {}
+T {bypass of R2: PMOS in its own well on pa2, so its junctions do not load pa2_f to vss} 1320 3040 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 3000 0 0 {name=M30 w=16u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 2970 0 1 {name=l145 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 720 3000 0 0 {name=l146 sig_type=std_logic lab=byp}
 C {lab_pin.sym} 760 3030 0 1 {name=l147 sig_type=std_logic lab=pa2_f}
 C {lab_pin.sym} 760 3000 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {its junction to vss, diluted by C5, moves the supply rejection of the P line} 800 3040 0 0 0.18 0.18 {}
+T {narrow, as its junction on pa2_f to vss moves the line with the supply; it carries the last 0.1 V at slow_cold} 800 3040 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 4000 0 0 {name=M44 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 4030 0 1 {name=l211 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 1240 4000 0 0 {name=l212 sig_type=std_logic lab=byp}
+C {lab_pin.sym} 1280 3970 0 1 {name=l213 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 4000 0 1 {name=l214 sig_type=std_logic lab=vdd}
+T {latches tm high once the bypass opens: one clean edge, and a Newton operating point with the bypass open} 1320 4040 0 0 0.18 0.18 {}

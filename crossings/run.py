@@ -23,13 +23,15 @@ BENCHES = {
     "loopgain": "reference, DAC and bias loops",
     "offset": "first integrator offset",
     "limit": "v1 limit",
+    "dacnoise": "noise of the DAC current",
+    "psrr": "supply rejection of the first integrator with its DAC",
 }
 
 # Mismatch samples cost about 30 s each, so the crossings run four of the sixteen.
-OPTIONS = {"offset": ["--samples", "4"]}
+OPTIONS = {"offset": ["--samples", "4"], "psrr": ["--samples", "4"]}
 
 # Start the longest benches first so that they do not finish last
-FIRST = ["comparator", "offset"]
+FIRST = ["comparator", "offset", "psrr"]
 
 
 def run(job):
@@ -56,7 +58,12 @@ def run(job):
 
 def main():
     (ROOT / "build" / "crossings").mkdir(parents=True, exist_ok=True)
-    order = FIRST + [bench for bench in BENCHES if bench not in FIRST]
+    # names on the command line run those benches alone
+    chosen = sys.argv[1:] or list(BENCHES)
+    unknown = [bench for bench in chosen if bench not in BENCHES]
+    if unknown:
+        sys.exit(f"crossings: no bench {', '.join(unknown)}")
+    order = [bench for bench in FIRST if bench in chosen] + [bench for bench in chosen if bench not in FIRST]
     jobs = [(bench, corner) for bench in order for corner in CORNERS]
     workers = int(os.environ.get("JOBS", os.cpu_count()))
     print(f"running {len(jobs)} bench runs on {workers} workers", flush=True)
