@@ -41,24 +41,25 @@ rdn outn vgn_hold 1
 
 .option method=gear
 .control
-tran 50p 4.4u 0 100p uic
+* measure after 24 periods, once the DAC's filter drivers have settled (design notes)
+tran 50p 10.65u 0 100p uic
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let idac = i(vvgp)
-meas tran ibefore find idac at=3.2u
-meas tran iafter find idac at=3.6u
+meas tran ibefore find idac at=9.45u
+meas tran iafter find idac at=9.85u
 let imid = (ibefore + iafter)/2
 let idac_step_ua = abs(iafter - ibefore)*1e6
-meas tran t_sample1 when v(phi1e)=half fall=1 td=3000n
-meas tran t_dac1 when idac=imid cross=1 td=3000n
-meas tran t_sample2 when v(phi1e)=half fall=1 td=3390n
-meas tran t_dac2 when idac=imid cross=1 td=3390n
+meas tran t_sample1 when v(phi1e)=half fall=1 td=9250n
+meas tran t_dac1 when idac=imid cross=1 td=9250n
+meas tran t_sample2 when v(phi1e)=half fall=1 td=9640n
+meas tran t_dac2 when idac=imid cross=1 td=9640n
 let delay1 = (t_dac1 - t_sample1)*1e9
 let delay2 = (t_dac2 - t_sample2)*1e9
 let sampling_to_dac_ns = max(delay1, delay2)
 let eld_pct = sampling_to_dac_ns/390.625*100
 
 * mean DAC current over two toggling periods: zero for symmetric edges
-meas tran itoggle avg idac from=3.2u to=3.98125u
+meas tran itoggle avg idac from=9.45u to=10.23125u
 let edge_error_pct = itoggle/(idac_step_ua*0.5e-6)*100
 print idac_step_ua delay1 delay2 sampling_to_dac_ns eld_pct edge_error_pct
 .endc

@@ -59,7 +59,9 @@ RAMP_SPAN = 0.5e-3
 
 # the delay bench's largest step; 250 ps stopped at a comparator decision ("timestep too small")
 LOOP_TMAX = "100p"
-STEP_AT = 100e-9
+
+# v1 starts to toggle 23 periods after the supply ramp, once the DAC's filter drivers have settled
+STEP_AT = 100e-9 + 23 * PERIOD
 BIT_DELAY = 150e-9
 
 # devices whose noise reaches the input through the DAC current, so the bit multiplies it

@@ -193,28 +193,132 @@ Phase margin of the reference's loops
    The loop-gain bench (Middlebrook's double injection at 0 V probes in the schematics) gave the
    reference's error-amplifier loop 30 to 35 degrees and the regulated cascode of its output mirror 30 to
    46 degrees. The error amplifier's compensation capacitor to vdd is now 2.4 pF instead of 0.6 pF, and
-   each regulated cascode's gate has 38 fF to vss. The margins are now 56 to 59 and 71 to 74 degrees at
-   the three corners (``loopgain`` bench), and the DAC and bias loops hold 66 and 103 degrees.
+   each regulated cascode's gate has 38 fF to vss. With the mirrors and the amplifier's input pair
+   enlarged against noise, the margins are 52 to 58 and 72 to 77 degrees at the three corners
+   (``loopgain`` bench), and the DAC's loops, the filter drivers' included, hold at least 51 degrees
+   (the NMOS sink's regulated cascode with the calibration cell on, at fast_hot) and the bias 103.
 
-Reference headroom at slow transistors with fast passives (open)
-   At ss, 1.08 V and -40 C with the bcs resistor corner (``make crossings``), the DAC's supply
-   sensitivity is 0.445 %/V and one of four PSRR samples gives 43.2 dB. The fast resistors raise Idac by
-   23%, and the reference mirror's PMOS cascodes keep only 90 to 98 mV of drain-source voltage, so they
-   stop acting as cascodes. Sharing the 0.30 V between vdd and va more evenly (a higher cascode bias)
-   should mend it. It is listed on the pending list until it is run.
+Noise of the DAC current
+   The bit multiplies every noise of the DAC current, so the budget counts it in operation: 0.35 of the
+   static in-band figure (20 Hz to 20 kHz, DAC held in one state) and the white density from 200 kHz to
+   1.28 MHz over the band, added in power, at most 40 uV (``dac_noise`` row, ``dacnoise`` bench). The first
+   cut gave 362 uV static, 882 nV/rtHz white and 178 uV effective at typical. A third of the static
+   power came from the reference core's mirror device xm19, whose current error the core amplifies by
+   about 1.7 (the ratio of the two branch impedances to their difference, set by the 54 mV of delta VBE),
+   and another third from the error amplifier's 8 um2 loads. The white floor came from the core's
+   resistors and the amplifier's thermal noise and stayed flat to about 2 MHz.
 
-Reference noise sets the SNDR (open)
-   The model bench's ``.noise`` run of the first integrator with its DAC, reference and bias (DAC held in
-   one state, 20 Hz to 20 kHz, sparse solver) gives 375 uV rms at the input at typical, against the 30 uV
-   budget. Fitted as white plus 1/f, it is 122 uV white (about 860 nV/rtHz) and 347 uV of flicker noise.
-   99.9% of the power comes from reference, DAC and bias devices, a third of it from the reference's PMOS
-   xm19 and a further third from xm13 and xm12. The input resistors and OTA1 give about 13 uV. This noise
-   moves Idac, so in operation the bit multiplies it. The model applies it to Idac R as a low-frequency
-   process, and the -6 dBFS tone then reads 66.0 dB, since the noise modulates the tone. Added at the input,
-   as the static ``.noise`` reads it, it would give 57.9 dB. In the model the tone's noise and distortion
-   power is about 1.9e-8 V^2, of which the loop itself gives about 4e-9 V^2 (73 dB without noise), so the
-   reference's part must fall about fourfold in power (larger or longer core devices, or a filter between
-   the reference and the DAC's mirror gates) before the 70 dB row can be met. The circuits are not changed yet.
+   The design now takes the flicker cut from area and the white cut from a filter. The core and output
+   mirrors are 512 um2 each instead of 32 um2, the amplifier's input pair 256 um2 and its loads 256 um2,
+   the reference's NMOS output mirror 32 um2, and the regulated cascodes' pull-ups 8 um2. The DAC's output
+   gates are driven through RC filters of about 0.8 kHz (PMOS line, 2 MOhm rhigh and 100 pF to vdd) and
+   0.7 kHz (NMOS line, 4 MOhm and 60 pF to vss), which remove the reference's white floor and its flicker
+   above the corner. The filters' own kT/C then sets much of what is left, so the capacitors are sized by
+   it. Larger amplifier loads (1,024 um2) and larger regulation amplifiers cost too much loop margin
+   (reference loop 39 to 41 degrees, DAC regulation loops 17 to 23 degrees) and were not kept.
+
+   Figures of the ``dacnoise`` bench (``signoff sim signoff/sadrctrim.toml dacnoise --corner CORNER``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Static in band
+        - White, 200 kHz to 1.28 MHz
+        - Effective
+        - Largest parts
+      * - typical
+        - 79.3 uV
+        - 121 nV/rtHz
+        - 32.6 uV
+        - xm19 of the reference 37, filter resistors 29 and 25, DAC output xm3 24
+      * - slow_cold
+        - 78.0 uV
+        - 122 nV/rtHz
+        - 32.3 uV
+        - xm19 34, filter resistors 26 and 24, xm3 23
+      * - fast_hot
+        - 94.5 uV
+        - 130 nV/rtHz
+        - 37.9 uV
+        - xm19 42, filter resistor 29, xm3 25, amplifier loads 23 each
+
+   The split is about 85% flicker and filter noise in the static figure (0.35 of it gives 28 to 33 uV)
+   and 17 to 18 uV from the white density, which the DAC's output devices set. The bench prints the
+   root-sum-square of the per-term entries of ngspice's ``noise2`` listing next to the total; the two
+   agree within 1% at typical and slow_cold and the parts exceed the total by 10% at fast_hot, where
+   correlated parts cancel. The per-device entries of the same listing are not rms figures and are not
+   used.
+
+Filter capacitors slewed by the DAC's own diode
+   A 60 pF filter capacitor charged by the 4 uA of the DAC's diode took about 7 us to reach its voltage
+   and settled with C/gm of about 1.4 us, so the DAC current was still tens of percent off at the end of
+   the 16 start-up periods. Each filtered line is now driven by a diode that carries eight times Idac (a
+   PMOS diode fed by an 8x copy of the NMOS input diode, and an NMOS diode fed by an 8x copy of the PMOS
+   input diode), and a start-up bypass shorts both filter resistors until a timer (a current of about
+   Idac/64 into 2.6 pF) opens it 18 to 25 us after power-up. The DAC current is within 0.6% of its final
+   value 7.25 us after the supply starts at typical and fast_hot and within 4% at slow_cold, within 0.3%
+   at 8 us, and the bypass leaves less than 0.1% when it opens. The two 8 Idac paths add 64 uA, so the
+   bias, reference and DAC draw 114 uA at typical against 49 uA before.
+
+Supply coupling through the filters' parasitics
+   The PMOS line must follow vdd above its corner, so every capacitance on it that goes to vss turns
+   supply ripple into DAC current. The rhigh body of the PMOS line's resistor (about 40 fF to the
+   substrate against 40 pF) gave 1.2 %/V at 20 kHz, and a 16 um NMOS bypass switch 0.5 %/V. The PMOS
+   line's resistor sits on an n-well at vdd, its bypass is a 64 um PMOS in its own well on the diode side
+   with a 16 um NMOS beside it for slow_cold, and the NMOS line keeps NMOS parts only. The ``dac`` bench
+   gives 0.18, 0.24 and 0.24 %/V at typical, slow_cold and fast_hot.
+
+Gate leakage across the filter resistor
+   A 576 um2 PMOS output device pulled 1.7% of its current out of balance with the NMOS side at fast_hot,
+   because its gate current flows through the 2 MOhm filter resistor. The output device stays at
+   256 um2, and the resistor at 2 MOhm.
+
+Power-on timer without a Newton operating point
+   The timer node was driven only by a current source, and gmin stepping pulled it through the inverter's
+   threshold, so the model bench's servo deck fell back to a transient operating point with the bypass
+   half open. A PMOS that latches the timer high once the bypass opens gives the operating point by
+   Newton and one clean edge.
+
+Headroom at 1.08 V and -40 C
+   Node voltages of the operating point at slow_cold (ss, 1.08 V, -40 C), with the virtual grounds at
+   vcm (0.54 V):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Branch
+        - Devices from the supply down
+        - Voltage across each
+      * - reference core and output mirrors
+        - M17 (M21, M24), cascode M18 (M22, M25) above va
+        - 0.187 V, 0.119 V
+      * - DAC PMOS source, steered
+        - M3, cascode M4, switch M6, to vcm
+        - 0.164 V, 0.324 V, 0.052 V
+      * - DAC NMOS sink, steered
+        - switch M15, regulated cascode M11, M12
+        - 0.012 V, 0.154 V, 0.373 V
+      * - PMOS filter-driver diode
+        - M36, cascode M37, R4, regulated cascode M34, M35
+        - 0.163 V, 0.381 V, 0.082 V, 0.080 V, 0.373 V
+      * - NMOS filter-driver diode
+        - M38, cascode M39, cascode M40, M41
+        - 0.164 V, 0.461 V, 0.083 V, 0.373 V
+
+   M34 and M40 sit near the edge of saturation there. Both are inside diode loops or regulated, so
+   the current is set by M35 and M41, whose 0.37 V is well above their saturation voltage. The output
+   devices were kept at W/L 4 (PMOS) and 0.375 (NMOS, length 16 um): W/L 8 for the PMOS raised the
+   line to 0.58 V, where neither bypass device conducts enough at slow_cold, and 8 um NMOS devices moved
+   the limit's level over Idac R to 1.179 at fast_hot, below its row.
+
+Supply rejection at the low-supply crossings (open)
+   At fast_hot_low and slow_passives_fast the DAC current moves by 0.35 %/V (``make crossings``), against
+   0.18 %/V and 0.45 %/V before, and the PSRR bench gives 47 to 49 dB on one of four mismatch samples. The
+   filtered gates no longer follow the diodes above the corner, so the output stage's own drain-voltage
+   effects show, and at ff, 1.08 V and 105 C the NMOS output devices sit at the edge of saturation. A
+   shorter reference cascode bias resistor (680, 560 and 440 um of rppd against 800 um) left the figure at
+   0.35 %/V, so the reference's cascodes no longer set it. The case is on the pending list.
 
 Common mode in calibration mode
    In calibration mode the sensor's common mode reaches vcm through the midpoint switches, and vcm has
@@ -373,11 +477,22 @@ Tau by code lost to a split log line
    printed between a figure's name and its value dropped code 6 at typical. The deck now also writes its
    figures to a file of its own, which the bench reads.
 
-Model bench at slow_cold (open)
-   The model bench's decks of the first integrator with a DC servo (a 1 F filter that holds v1 at vcm
-   without loading the 10 kHz transfer) find no operating point at slow_cold. Newton and stepping fail,
-   and the 500 us transient fallback stops with "timestep too small" at the reference's pnpMPA, with the
-   supplies switched on at once or ramped over 100 us. The servo's filter hardly moves within the
-   fallback, so its end point is probably far from the DC solution (not yet shown). The tau deck now checks its first operating
-   point and stops there, so the bench fails within minutes and prints no figure at slow_cold. A servo
-   that settles within the fallback, or time constants taken from the extracted capacitors, should mend it.
+Model bench without an operating point at slow_cold
+   The first-integrator decks balanced only half the DAC's static current (0.4 V differential against
+   the 0.8 V full scale), so the DC servo had to carry about 2 uA from the start. Newton failed with the
+   servo's loop closed, and the transient fallback cannot move the servo's 1 F filter. The input now
+   carries the full-scale balance around vcm, and a servo deck sweeps the servo's strength from 0 to 1.
+   Its last point is the nodeset of the integrator and tau decks, which fail if an operating point comes
+   from the transient fallback.
+
+Model's DAC noise with an assumed corner
+   The model applied the DAC current's noise as one process with an assumed 2 kHz corner. It left out the
+   white floor that reaches past fs/2, which the bit folds into the band. The model bench now runs the
+   DAC-noise deck at its corner and fits its spectrum up to fs/2 as a white part and one flicker section a
+   decade, with the fit printed against the spectrum. Both parts move Idac R, so the bit multiplies them.
+   One section a decade ripples by about 6% against a pure 1/f, so the fit reads 2 to 3% high in the band.
+
+Limit deck's operating point at slow_cold (open)
+   Newton fails with the limit cell in calibration mode, and the deck converges without it. A sweep of
+   the calibration enable from 0 to vdd is not a clean continuation, because the DAC's outp current drops
+   near mid-rail. The deck's figures come from 100 us transients after the fallback.

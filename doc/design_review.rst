@@ -251,3 +251,89 @@ Review of the revised plan
      - A loop-gain bench prints each loop's phase margin at every corner.
      - ``loopgain`` bench (rows ``loopgain_bias``, ``loopgain_reference``, ``loopgain_reference_mirror``,
        ``loopgain_dac``, at least 45 degrees).
+
+Review of the model, the logic and the drawn first integrator
+-------------------------------------------------------------
+
+The findings of this review that concern the DAC current's noise and the model bench are below. The
+findings on the search's rise rule, the reset synchronizer, the reduced extraction and CI time are
+taken up with the search and are not listed here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The noise budget had no line for the DAC current. With the DAC static, ``.noise`` gave 375 uV rms
+       at the input in the band at typical, twelve times the budget, and the bit multiplies all of it:
+       the flicker part modulates the signal, and the white floor that reaches past fs/2 is folded into
+       the band.
+     - blocks model_sndr
+     - A budget line of at most 40 uV effective (0.35 of the static in-band figure and the white density
+       near fs/2 over the band, in power). Larger reference mirrors and amplifier input pair, and RC
+       filters on the DAC's output gates, driven by diodes at eight times Idac and bypassed at start-up.
+     - ``dacnoise`` bench and its ``dac_noise`` row at every corner (32.6, 32.3 and 37.9 uV);
+       ``model_sndr`` at every corner.
+   * - 27
+     - The model applied the DAC current's noise as a one-pole process with an assumed 2 kHz corner and
+       left out the white part that the bit folds into the band.
+     - falsifies model_sndr
+     - The model bench runs the DAC-noise deck at its corner and fits the spectrum as a white part (a
+       sample a period on the DAC charge) and a 1/f part of first-order sections, both multiplying the
+       bit. No corner is assumed.
+     - The model bench's fit printed against the spectrum at five frequencies; ``model_sndr``.
+   * - 28
+     - The model bench found no operating point at slow_cold: its DC servo could not act in the transient
+       fallback, and Newton failed with the servo closed from the start.
+     - blocks the model rows at slow_cold
+     - The input carries the full-scale balance around vcm, a servo deck sweeps the servo's strength
+       from 0 to 1, and its last point is the nodeset of the other decks, which now fail on a fallback
+       operating point. The DAC's power-on timer got a latch, without which the servo deck fell back.
+       The limit-off bench and six block benches are treated in the design notes.
+     - Model bench at slow_cold; its decks' fallback check.
+   * - 33
+     - ngspice's per-device noise entries for the kit's PSP transistors do not add up, and the
+       attribution of the DAC noise rested on them.
+     - minor
+     - The DAC-noise bench sums the per-term entries of the integrated listing and prints their
+       root-sum-square next to the total. The per-device entries are not rms figures and are not used.
+       The attribution was confirmed by enlarging the named devices (xm19, xm12, xm13) and rerunning.
+     - ``dacnoise`` bench (``parts_rss_uv``, ``parts_over_total``); measure tests of the parts reader.
+
+Review of the revised noise plan
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - A gate-line filter fast enough to settle within the start-up does not touch the reference's white
+       floor inside the band (117 uV static, 41 uV effective on its own).
+     - risks model_sndr
+     - The filters' corners sit at 0.7 and 0.8 kHz behind a start-up bypass, so the floor is removed from
+       most of the band.
+     - ``dacnoise`` bench (static figure); ``density_settled`` holds the start-up.
+   * - 37
+     - A filter capacitor on the wrong rail turns supply ripple into DAC current.
+     - risks psrr
+     - The PMOS line's capacitor goes to vdd and the NMOS line's to vss. The PMOS line's resistor sits on
+       an n-well at vdd and its bypass PMOS in its own well, since a 40 fF body capacitance to the
+       substrate alone gave 1.2 %/V. The PSRR bench keeps each state's own figure in its least.
+     - ``psrr`` over 16 samples at every corner; ``dac`` bench (supply sensitivity).
+   * - 38
+     - Degenerating the reference's mirrors costs headroom it lacks at slow_cold.
+     - risks Idac R at slow_cold
+     - The reference's flicker cut comes from device area alone. No mirror is degenerated. The headroom of
+       each branch at 1.08 V and -40 C is in the design notes.
+     - ``dac`` bench (Idac R) at slow_cold and at the crossings (``make crossings``).
