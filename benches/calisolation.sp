@@ -17,8 +17,31 @@ cdacp vgp 0 50f
 cdacn vgn 0 50f
 
 * give each array a DC path, in the bench only
-rdcp v1n vgp 5meg
-rdcn v1p vgn 5meg
+* Newton and every stepping fail with the 5 MOhm paths closed from the start (slow_cold), so the
+* control block brings them in by a DC sweep of their strength from 0 to 1. At zero strength each
+* path's series source takes all of v1 and a differential clamp of 1 MOhm holds v1, and both fade out
+* by full strength, where the bench is the same as with plain resistors.
+vstrength strength 0 1
+rdcp v1n pathvgp 5meg
+rdcn v1p pathvgn 5meg
+bpathvgp pathvgp vgp v = (1-v(strength))*(v(v1n)-v(vgp))
+bpathvgn pathvgn vgn v = (1-v(strength))*(v(v1p)-v(vgn))
+bclampvgp vgp 0 i = (1-v(strength))*(v(v1p)-v(v1n))/2meg
+bclampvgn vgn 0 i = (1-v(strength))*(v(v1n)-v(v1p))/2meg
+
+* nodesets from the end of that sweep, left out before it
+* Newton needs them on OTA1's inner nets (the extraction's names) as well as on the ports.
+.param continued=0 ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0
++ ns13=0 ns14=0 ns15=0 ns16=0 ns17=0 ns18=0 ns19=0 ns20=0 ns21=0 ns22=0 ns23=0 ns24=0 ns25=0
+.if (continued == 1)
+.nodeset v(ib_ota1)={ns0} v(vcm)={ns1} v(vgp)={ns2} v(vgn)={ns3} v(v1p)={ns4} v(v1n)={ns5}
++ v(xbias.pg)={ns6} v(xbias.pc)={ns7} v(xbias.nb)={ns8} v(xbias.ng)={ns9} v(xint.xamp_cmfb)={ns10}
++ v(xint.xamp_cmtail)={ns11} v(xint.xamp_loadn)={ns12} v(xint.xamp_loadp)={ns13}
++ v(xint.xamp_nbias)={ns14} v(xint.xamp_pbias)={ns15} v(xint.xamp_pload)={ns16}
++ v(xint.xamp_reference)={ns17} v(xint.xamp_sense)={ns18} v(xint.xamp_sourcen)={ns19}
++ v(xint.xamp_sourcep)={ns20} v(xint.xamp_stage1n)={ns21} v(xint.xamp_stage1p)={ns22}
++ v(xint.xamp_tail)={ns23} v(xint.xamp_zeron)={ns24} v(xint.xamp_zerop)={ns25}
+.endif
 
 * drive the sensor inputs through 1 kOhm per leg
 vinp srcp 0 dc 0.6 ac 0.5
@@ -29,21 +52,41 @@ rinn srcn inn 1k
 vdd vdd 0 {vdd}
 
 .control
-* settle the fallback operating point
-* When Newton and stepping fail (seen at slow_cold), ngspice finds the operating point by a transient.
-* It runs 500 us, as the DC path (5 MOhm with up to 12.5 pF) needs about 300 us to settle. Its own
-* shorter fallback stopped with "timestep too small" on the reduced extraction.
-optran 1 1 1 100n 500u 0
-
 set failed = 0
 set aclist = ( )
 
+set nodes = ( ib_ota1 vcm vgp vgn v1p v1n xbias.pg xbias.pc xbias.nb xbias.ng )
+foreach inner cmfb cmtail loadn loadp nbias pbias pload reference sense sourcen sourcep stage1n stage1p tail zeron zerop
+  set nodes = ( $nodes xint.xamp_$inner )
+end
+
 foreach mode 0 1
   alterparam calv=$mode
+
+  * reach the operating point by continuation
+  alterparam continued=0
+  reset
+  dc vstrength 0 1 0.05
+  set sweep = $curplot
+  set index = 0
+  foreach node $nodes
+    let final = v($node)[20]
+    alterparam ns$index=$&final
+    let next = $index+1
+    set index = "$&next"
+  end
+  alterparam continued=1
   reset
 
   * check the operating point
   op
+  let endp = {$sweep}.v(v1p)
+  let endn = {$sweep}.v(v1n)
+  let drift = abs(v(v1p)-endp[20]) + abs(v(v1n)-endn[20])
+  if drift > 1e-4
+    echo "calisolation: cal=$mode operating point left the end of the continuation"
+    set failed = 1
+  end
   let offp = v(v1p) - v(vcm)
   let offn = v(v1n) - v(vcm)
   echo "calisolation: cal=$mode v1p-vcm $&offp V, v1n-vcm $&offn V"

@@ -29,12 +29,59 @@ cloadp v1p 0 0.5p
 cloadn v1n 0 0.5p
 
 * DC path for the operating point, bench only
-rdcp v1n vgp 5meg
-rdcn v1p vgn 5meg
+* Newton and every stepping fail with the 5 MOhm paths closed from the start (slow_cold), so the
+* control block brings them in by a DC sweep of their strength from 0 to 1. At zero strength each
+* path's series source takes all of v1 and a differential clamp of 1 MOhm holds v1, and both fade out
+* by full strength, where the bench is the same as with plain resistors.
+vstrength strength 0 1
+rdcp v1n pathvgp 5meg
+rdcn v1p pathvgn 5meg
+bpathvgp pathvgp vgp v = (1-v(strength))*(v(v1n)-v(vgp))
+bpathvgn pathvgn vgn v = (1-v(strength))*(v(v1p)-v(vgn))
+bclampvgp vgp 0 i = (1-v(strength))*(v(v1p)-v(v1n))/2meg
+bclampvgn vgn 0 i = (1-v(strength))*(v(v1n)-v(v1p))/2meg
+
+* nodesets from the end of that sweep, left out before it
+* Newton needs them on OTA1's inner nets (the extraction's names) as well as on the ports.
+.param continued=0 ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0
++ ns13=0 ns14=0 ns15=0 ns16=0 ns17=0 ns18=0 ns19=0 ns20=0
+.if (continued == 1)
+.nodeset v(ib)={ns0} v(vgp)={ns1} v(vgn)={ns2} v(v1p)={ns3} v(v1n)={ns4} v(xdut.xamp_cmfb)={ns5}
++ v(xdut.xamp_cmtail)={ns6} v(xdut.xamp_loadn)={ns7} v(xdut.xamp_loadp)={ns8}
++ v(xdut.xamp_nbias)={ns9} v(xdut.xamp_pbias)={ns10} v(xdut.xamp_pload)={ns11}
++ v(xdut.xamp_reference)={ns12} v(xdut.xamp_sense)={ns13} v(xdut.xamp_sourcen)={ns14}
++ v(xdut.xamp_sourcep)={ns15} v(xdut.xamp_stage1n)={ns16} v(xdut.xamp_stage1p)={ns17}
++ v(xdut.xamp_tail)={ns18} v(xdut.xamp_zeron)={ns19} v(xdut.xamp_zerop)={ns20}
+.endif
 
 * second integrator gain Cs/Ci = 0.172, a capacitor ratio that holds at every corner
 .control
+* reach the operating point by continuation
+set nodes = ( ib vgp vgn v1p v1n )
+foreach inner cmfb cmtail loadn loadp nbias pbias pload reference sense sourcen sourcep stage1n stage1p tail zeron zerop
+  set nodes = ( $nodes xdut.xamp_$inner )
+end
+alterparam continued=0
+reset
+dc vstrength 0 1 0.05
+set sweep = $curplot
+set index = 0
+foreach node $nodes
+  let final = v($node)[20]
+  alterparam ns$index=$&final
+  let next = $index+1
+  set index = "$&next"
+end
+alterparam continued=1
+reset
 op
+let endp = {$sweep}.v(v1p)
+let endn = {$sweep}.v(v1n)
+let drift = abs(v(v1p)-endp[20]) + abs(v(v1n)-endn[20])
+if drift > 1e-4
+  echo "operating point check failed: op left the end of the continuation"
+  quit 1
+end
 if abs(v(v1p)-v(vcm)) > 0.05 | abs(v(v1n)-v(vcm)) > 0.05
   echo "operating point check failed: v1 off vcm"
   quit 1
