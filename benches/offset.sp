@@ -95,9 +95,11 @@ foreach b 1 0
     reset
     if $stage = 0
       op
-      let endp = {$start}.v(v1p)
-      let endn = {$start}.v(v1n)
-      let drift = abs(v(v1p)-endp[20]) + abs(v(v1n)-endn[20])
+      * v1 swings by about 0.5 V at full scale and settles there only to several millivolts, so the
+      * check reads the virtual grounds, which carry the estimate.
+      let endp = {$start}.v(vgp)
+      let endn = {$start}.v(vgn)
+      let drift = abs(v(vgp)-endp[20]) + abs(v(vgn)-endn[20])
       if drift > 1e-3
         echo "offset: bit=$b operating point left the end of the continuation"
         set failed = 1
