@@ -1,6 +1,6 @@
 Search-edge limit on v1
 
-.param bitv=1 vd=0 calv=1
+.param bitv=1 vd=0
 
 * Bias the reference as in the modulator
 xbias ib_ota1 ib_ota2 ib_ref vcm vdd 0 bias
@@ -24,7 +24,7 @@ vrin_bot rin_bot 0 0.6
 
 * Load the limit in calibration mode, outputs at virtual grounds at vcm
 xlim v1p v1n lgp lgn iref_snk cal vdd 0 limit
-vcal cal 0 {calv*vdd}
+vcal cal 0 {vdd}
 bvg lgx 0 v = v(vcm)
 vlgp lgp lgx 0
 vlgn lgn lgx 0
@@ -39,47 +39,17 @@ rv1n v1ns v1n 1k
 * Power the blocks
 vsup vdd 0 {vdd}
 
-* nodesets on the limit from its off state, left out before that is found
-.param continued=0 ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0
-+ ns13=0 ns14=0 ns15=0 ns16=0 ns17=0 ns18=0 ns19=0 ns20=0 ns21=0 ns22=0 ns23=0 ns24=0 ns25=0 ns26=0
-+ ns27=0 ns28=0 ns29=0 ns30=0 ns31=0 ns32=0 ns33=0
-.if (continued == 1)
-.nodeset v(xlim.cal_b)={ns0} v(xlim.da)={ns1} v(xlim.db)={ns2} v(xlim.ea)={ns3} v(xlim.eb)={ns4}
-+ v(xlim.ga)={ns5} v(xlim.gb)={ns6} v(xlim.gr)={ns7} v(xlim.ng)={ns8} v(xlim.oa1)={ns9}
-+ v(xlim.oa2)={ns10} v(xlim.ob1)={ns11} v(xlim.ob2)={ns12} v(xlim.pa)={ns13} v(xlim.pl)={ns14}
-+ v(xlim.pr)={ns15} v(xlim.qa)={ns16} v(xlim.qb)={ns17} v(xlim.sa)={ns18} v(xlim.sb)={ns19}
-+ v(xlim.snkn)={ns20} v(xlim.snkp)={ns21} v(xlim.srcn)={ns22} v(xlim.srcp)={ns23} v(xlim.ta)={ns24}
-+ v(xlim.tb)={ns25} v(xlim.ua)={ns26} v(xlim.ub)={ns27} v(xlim.xa)={ns28} v(xlim.xb)={ns29}
-+ v(xlim.xpd)={ns30} v(xlim.xr)={ns31} v(xlim.ya)={ns32} v(xlim.yb)={ns33}
-.endif
-
 .control
 set failed = 0
-set nodes = ( cal_b da db ea eb ga gb gr ng oa1 oa2 ob1 ob2 pa pl pr qa qb sa sb snkn snkp srcn srcp ta tb ua ub xa xb xpd xr ya yb )
+
+* Let the fallback operating point ramp the supplies over 100 us, which the reference's pnp needs at slow_cold
+optran 1 1 1 100n 500u 100u
 
 * Measure Idac times R in both bit states, at the end of a settling transient
 * An operating point that needs ngspice's transient fallback (seen at slow_cold) returns currents that
 * are not DC, so the currents are read after 100 us of settling and checked against the leg's balance.
 foreach b 1 0
   alterparam bitv=$b
-
-  * Guide the operating point from the limit's off state
-  * Newton and every stepping fail from scratch at slow_cold with the limit on. With it off, gmin
-  * stepping converges, and with nodesets on the limit's nets from there it converges with the limit
-  * on as well. Nodesets from the on state itself made the next transient's operating point fail.
-  alterparam continued=0
-  alterparam calv=0
-  reset
-  op
-  set index = 0
-  foreach node $nodes
-    let final = v(xlim.$node)
-    alterparam ns$index=$&final
-    let next = $index+1
-    set index = "$&next"
-  end
-  alterparam continued=1
-  alterparam calv=1
   reset
   tran 1u 100u 0 1u
   meas tran itop find i(vrin_top) at=100u

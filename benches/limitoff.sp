@@ -80,7 +80,7 @@ bclampvgnb vgnb 0 i = (1-v(strength))*(v(v1nb)-v(v1pb))/2meg
 + ns109=0 ns110=0 ns111=0 ns112=0 ns113=0 ns114=0 ns115=0 ns116=0 ns117=0 ns118=0 ns119=0 ns120=0
 + ns121=0 ns122=0 ns123=0 ns124=0 ns125=0 ns126=0 ns127=0 ns128=0 ns129=0 ns130=0 ns131=0 ns132=0
 + ns133=0 ns134=0 ns135=0 ns136=0 ns137=0 ns138=0 ns139=0 ns140=0 ns141=0 ns142=0 ns143=0 ns144=0
-+ ns145=0 ns146=0
++ ns145=0 ns146=0 ns147=0 ns148=0 ns149=0 ns150=0 ns151=0 ns152=0 ns153=0 ns154=0 ns155=0 ns156=0 ns157=0 ns158=0 ns159=0 ns160=0 ns161=0 ns162=0
 .if (continued == 1)
 .nodeset v(vcm)={ns0} v(ib_ota1)={ns1} v(ib_ota2)={ns2} v(ib_ref)={ns3} v(iref_src)={ns4}
 + v(iref_snk)={ns5} v(rin_mid)={ns6} v(iba)={ns7} v(ibb)={ns8} v(vcma)={ns9} v(vcmb)={ns10}
@@ -118,6 +118,10 @@ bclampvgnb vgnb 0 i = (1-v(strength))*(v(v1nb)-v(v1pb))/2meg
 + v(xdac.ng)={ns136} v(xdac.pa)={ns137} v(xdac.pd)={ns138} v(xdac.sn)={ns139} v(xdac.sp)={ns140}
 + v(xdac.xcn)={ns141} v(xdac.xcp)={ns142} v(xdac.xnd)={ns143} v(xdac.xns)={ns144}
 + v(xdac.xpd)={ns145} v(xdac.xps)={ns146}
++ v(xdac.pa2)={ns147} v(xdac.pa2_f)={ns148} v(xdac.pd2)={ns149} v(xdac.pk_src)={ns150} v(xdac.xk)={ns151}
++ v(xdac.xpk)={ns152} v(xdac.gk)={ns153} v(xdac.gkg)={ns154} v(xdac.nk)={ns155} v(xdac.ng2)={ns156}
++ v(xdac.ng2_f)={ns157} v(xdac.xk2)={ns158} v(xdac.xpn)={ns159} v(xdac.tm)={ns160} v(xdac.byp)={ns161}
++ v(xdac.bypb)={ns162}
 .endif
 
 * Power the blocks
@@ -146,7 +150,7 @@ end
 foreach inner dl ea eb gd gdg gs gsg ib_lo kick na nag pcc pg prt rx ta tail tap tb va vb x1 x2 x3 x4 xn xs y3 y4 ya yb ys
   set nodes = ( $nodes xref.$inner )
 end
-foreach inner cal_b cn cp gd gdg gs gsg ng pa pd sn sp xcn xcp xnd xns xpd xps
+foreach inner cal_b cn cp gd gdg gs gsg ng pa pd sn sp xcn xcp xnd xns xpd xps pa2 pa2_f pd2 pk_src xk xpk gk gkg nk ng2 ng2_f xk2 xpn tm byp bypb
   set nodes = ( $nodes xdac.$inner )
 end
 alterparam continued=0
