@@ -99,12 +99,12 @@ C {sg13g2_pr/cap_cmim.sym} 740 960 0 0 {name=C1 w=40e-6 l=40e-6 model=cap_cmim s
 C {lab_pin.sym} 740 930 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 990 0 1 {name=l56 sig_type=std_logic lab=ea}
 T {compensation to vdd, not to ground; 2.4 pF for 56 degrees of loop margin at slow_cold} 800 1000 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 960 0 0 {name=M14 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 960 0 0 {name=M14 w=0.5u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 930 0 1 {name=l57 sig_type=std_logic lab=ea}
 C {lab_pin.sym} 1240 960 0 0 {name=l58 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1280 990 0 1 {name=l59 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1280 990 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 960 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {start-up: takes the tail while va is low} 1320 1000 0 0 0.18 0.18 {}
+T {start-up: pulls the mirror gates to vss while va is low, not through the 2 uA tail, since they now carry about 20 pF} 1320 1000 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 1130 0 0 {name=M15 w=2u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 1160 0 1 {name=l61 sig_type=std_logic lab=kick}
 C {lab_pin.sym} -320 1130 0 0 {name=l62 sig_type=std_logic lab=prt}
