@@ -52,16 +52,15 @@ DAC_BIT = 1
 BALANCE = 0.8
 
 # v1 levels of the loop deck
-TOGGLES = 13
-SETTLED = 8
+# v1 toggles through the start-up and is read once the DAC's filter drivers have settled
+TOGGLES = 30
+SETTLED = 24
 RAMP = 6
 RAMP_SPAN = 0.5e-3
 
 # the delay bench's largest step; 250 ps stopped at a comparator decision ("timestep too small")
 LOOP_TMAX = "100p"
-
-# v1 starts to toggle 23 periods after the supply ramp, once the DAC's filter drivers have settled
-STEP_AT = 100e-9 + 23 * PERIOD
+STEP_AT = 100e-9
 BIT_DELAY = 150e-9
 
 # devices whose noise reaches the input through the DAC current, so the bit multiplies it

@@ -110,7 +110,12 @@ def simulate(path):
         _, status, usage = os.wait4(process.pid, 0)
     cpu_seconds = usage.ru_utime + usage.ru_stime
     text = (folder / "ngspice.log").read_text(errors="replace")
-    if os.waitstatus_to_exitcode(status) != 0 or "Timestep too small" in text or "power_mw" not in text:
+    if "Timestep too small" in text:
+        when = text.split("time =")[1].split(",")[0].strip() if "time =" in text else "an unknown time"
+        error = RuntimeError(f"{path.name}: Timestep too small at {when} s; see {folder / 'ngspice.log'}")
+        error.cpu_seconds = cpu_seconds
+        raise error
+    if os.waitstatus_to_exitcode(status) != 0 or "power_mw" not in text:
         raise RuntimeError(f"{path.name}: ngspice failed; see {folder / 'ngspice.log'}")
     power = float(text.split("power_mw =")[1].split()[0])
     return folder / "bits.txt", power, cpu_seconds
@@ -131,8 +136,23 @@ def run_inputs(folder, inputs, periods, options=OPTIONS, tmax=TMAX):
              for name, (drive, cal) in inputs.items()}
     print(f"running {len(paths)} modulator decks of {STARTUP} + {periods} periods in parallel ({options}, "
           f"TMAX {tmax * 1e9:g} ns)", flush=True)
+
+    # A run whose step collapses at a comparator edge is run once more at half TMAX, the accuracy study's
+    # cross-check, whose densities agree with the full step's.
+    def run_one(name):
+        try:
+            return simulate(paths[name])
+        except RuntimeError as error:
+            if not hasattr(error, "cpu_seconds"):
+                raise
+            drive, cal = inputs[name]
+            print(f"{name}: {error}; running it again at TMAX {tmax * 0.5e9:g} ns", flush=True)
+            record, power, cpu_seconds = simulate(
+                deck(f"{name}_half", folder, drive, periods, cal=cal, options=options, tmax=tmax / 2))
+            return record, power, cpu_seconds + error.cpu_seconds
+
     with ThreadPoolExecutor(len(paths)) as pool:
-        outcomes = dict(zip(paths, pool.map(simulate, paths.values())))
+        outcomes = dict(zip(paths, pool.map(run_one, paths)))
 
     results = {}
     for name, (record, power, cpu_seconds) in outcomes.items():

@@ -250,6 +250,14 @@ Noise of the DAC current
    correlated parts cancel. The per-device entries of the same listing are not rms figures and are not
    used.
 
+Step collapse of a density run at slow_cold
+   With the filter drivers in the DAC, the zero-input density run at slow_cold stopped with "timestep
+   too small" at 57.24 us, at a clock edge near the end of its record (``signoff sim
+   signoff/sadrctrim.toml density --corner slow_cold``). The other three runs of the same bench finished.
+   A run that stops this way is now run once more at half TMAX (2 ns), the accuracy study's cross-check,
+   whose densities came within 0.0005 FS of the 4 ns set's at typical, and the bench says so in its
+   log. A second stop still fails the bench.
+
 Filter capacitors slewed by the DAC's own diode
    A 60 pF filter capacitor charged by the 4 uA of the DAC's diode took about 7 us to reach its voltage
    and settled with C/gm of about 1.4 us, so the DAC current was still tens of percent off at the end of
@@ -260,6 +268,15 @@ Filter capacitors slewed by the DAC's own diode
    value 7.25 us after the supply starts at typical and fast_hot and within 4% at slow_cold, within 0.3%
    at 8 us, and the bypass leaves less than 0.1% when it opens. The two 8 Idac paths add 64 uA, so the
    bias, reference and DAC draw 114 uA at typical against 49 uA before.
+
+Reference start-up with the enlarged mirrors
+   The reference's mirror gates now carry about 20 pF, and the start-up device pulled them down through
+   the amplifier's 2 uA tail. At slow_cold the reference's outputs then settled 5.3 us after the supply
+   (``startup`` bench) instead of 1.2 us, the DAC followed about 2 us later, and the loop stayed
+   saturated for the first 15 periods of the density window under a 0.5 FS input (``density_settled``
+   0.0039 FS at slow_cold). The start-up device now pulls the gates to vss through a 0.5/16 um channel.
+   A 1/4 um device overshot the outputs by 200%. The ``startup`` bench gives 3.8, 4.3 and 3.6 us at
+   typical, slow_cold and fast_hot.
 
 Supply coupling through the filters' parasitics
    The PMOS line must follow vdd above its corner, so every capacitance on it that goes to vss turns
