@@ -330,12 +330,14 @@ Headroom at 1.08 V and -40 C
    the limit's level over Idac R to 1.179 at fast_hot, below its row.
 
 Supply rejection at the low-supply crossings (open)
-   At fast_hot_low and slow_passives_fast the DAC current moves by 0.35 %/V (``make crossings``), against
-   0.18 %/V and 0.45 %/V before, and the PSRR bench gives 47 to 49 dB on one of four mismatch samples. The
-   filtered gates no longer follow the diodes above the corner, so the output stage's own drain-voltage
-   effects show, and at ff, 1.08 V and 105 C the NMOS output devices sit at the edge of saturation. A
-   shorter reference cascode bias resistor (680, 560 and 440 um of rppd against 800 um) left the figure at
-   0.35 %/V, so the reference's cascodes no longer set it. The case is on the pending list.
+   At fast_hot_low and slow_passives_fast the DAC current moves by 0.35 and 0.43 %/V (``make crossings``),
+   against 0.18 and 0.45 %/V before, and the PSRR bench gives 48.8 and 46.7 dB on the worst of four
+   mismatch samples (53.5 and 43.2 dB before). The filtered gates no longer follow the diodes above the
+   corner, so the output stage's own drain-voltage effects show, and at ff, 1.08 V and 105 C the NMOS
+   output devices sit at the edge of saturation. A shorter reference cascode bias resistor (680, 560 and
+   440 um of rppd against 800 um) left the figure at 0.35 %/V, so the reference's cascodes no longer set
+   it. The attempts are in ``doc/attempts/crossing_supply_rejection.rst``, and the case is on the pending
+   list.
 
 Common mode in calibration mode
    In calibration mode the sensor's common mode reaches vcm through the midpoint switches, and vcm has
