@@ -112,7 +112,7 @@ def simulate(path):
     text = (folder / "ngspice.log").read_text(errors="replace")
     if "Timestep too small" in text:
         when = text.split("time =")[1].split(",")[0].strip() if "time =" in text else "an unknown time"
-        error = RuntimeError(f"{path.name}: Timestep too small at {when} s; see {folder / 'ngspice.log'}")
+        error = RuntimeError(f"{path.name}: the time step collapsed at {when} s ({folder / 'ngspice.log'})")
         error.cpu_seconds = cpu_seconds
         raise error
     if os.waitstatus_to_exitcode(status) != 0 or "power_mw" not in text:
@@ -146,7 +146,8 @@ def run_inputs(folder, inputs, periods, options=OPTIONS, tmax=TMAX):
             if not hasattr(error, "cpu_seconds"):
                 raise
             drive, cal = inputs[name]
-            print(f"{name}: {error}; running it again at TMAX {tmax * 0.5e9:g} ns", flush=True)
+            print(f"{name}: {error}; that record is not used, and the run is repeated at TMAX {tmax * 0.5e9:g} ns",
+                  flush=True)
             record, power, cpu_seconds = simulate(
                 deck(f"{name}_half", folder, drive, periods, cal=cal, options=options, tmax=tmax / 2))
             return record, power, cpu_seconds + error.cpu_seconds

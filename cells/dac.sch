@@ -30,7 +30,7 @@ T {wide cascode: low Vsg leaves M1 its headroom} 280 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 740 0 0 0 {name=R1 w=0.5e-6 l=39e-6 body=vss model=rppd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 740 30 0 1 {name=l10 sig_type=std_logic lab=iref_src}
-T {32 kOhm: cascode gate 0.13 V below pa; narrow for little substrate capacitance} 800 40 0 0 0.18 0.18 {}
+T {20 kOhm: cascode gate 0.08 V below pa; narrow for little substrate capacitance} 800 40 0 0 0.18 0.18 {}
 T {PMOS source, steered, gate from the filtered line of the k = 8 diode} -400 220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 310 0 0 {name=M3 w=32u l=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 340 0 1 {name=l11 sig_type=std_logic lab=xps}

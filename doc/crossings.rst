@@ -6,7 +6,8 @@ corner and the corners of the resistors and capacitors to combine freely. CI run
 slow_cold already is the slow and cold crossing. The other crossings are run once outside CI, with each
 block's shortest bench, before the corners count as closed. The runs recorded here used the schematic
 netlists, the first integrator's included, as the models configuration then did. The configuration now
-simulates the first integrator's reduced extraction, and the crossings have not been rerun on it.
+simulates the first integrator's reduced extraction. The benches of the reference and the DAC were rerun
+on it after the noise work (next but one section), and the others have not been rerun.
 
 Crossing corners
 ----------------
@@ -81,9 +82,89 @@ the row's full spread is judged at the CI corners.
      - first integrator offset
    * - limit
      - v1 limit
+   * - dacnoise
+     - noise of the DAC current
+   * - psrr
+     - supply rejection of the first integrator with its DAC (four mismatch samples)
+
+To run some of the benches alone, name them: ``JOBS=5 python3 crossings/run.py startup dac dacnoise psrr``.
 
 The whole set of 36 runs took 48 minutes with two runs at a time, on a machine that other simulations
 shared. The comparator bench is the longest (about 10 minutes per corner).
+
+Reference and DAC after the noise work
+--------------------------------------
+
+After the reference and the DAC were redesigned for the noise of the DAC current, the benches of those
+blocks were rerun at the three crossings on the current netlists, the first integrator's reduced
+extraction included (``JOBS=5 python3 crossings/run.py startup dac dacnoise psrr loopgain limit``). PSRR
+takes the first four of the sixteen mismatch samples. The rows missed are on the pending list under
+``crossing-supply-rejection``, and the attempts at them are in ``doc/attempts/crossing_supply_rejection.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - fast_hot_low
+     - slow_passives_fast
+     - fast_passives_slow
+     - Limit
+   * - ``startup``
+     - 3.86 us
+     - 3.80 us
+     - 4.04 us
+     - at most 20
+   * - ``dac_idac_r``
+     - 0.3950 V
+     - 0.4020 V
+     - 0.3920 V
+     - 0.388 to 0.412
+   * - ``dac_supply_sensitivity`` (stretch)
+     - 0.354 %/V, missed
+     - 0.429 %/V, missed
+     - 0.265 %/V
+     - at most 0.3
+   * - ``dac_noise``
+     - 38.0 uV
+     - 32.0 uV
+     - 37.5 uV
+     - at most 40
+   * - ``psrr``
+     - 48.8 dB (sample 2), missed
+     - 46.7 dB (sample 3), missed
+     - 53.3 dB (sample 1)
+     - at least 50
+   * - ``loopgain_reference``
+     - 58.1 deg
+     - 51.7 deg
+     - 58.6 deg
+     - at least 45
+   * - ``loopgain_reference_mirror``
+     - 72.4 deg
+     - 77.2 deg
+     - 72.1 deg
+     - at least 45
+   * - ``loopgain_dac``
+     - 51.1 deg
+     - 64.7 deg
+     - 52.4 deg
+     - at least 45
+   * - ``loopgain_bias``
+     - 103.4 deg
+     - 103.5 deg
+     - 103.9 deg
+     - at least 45
+   * - ``limit_level``
+     - 1.2200
+     - 1.2333
+     - 1.2383
+     - 1.2009 to 1.2751
+
+Before the redesign the same corners gave 0.177, 0.445 and 0.176 %/V of supply sensitivity, and PSRR
+53.5 dB at fast_hot_low (run again on the earlier netlists for this comparison) and 43.2 dB at
+slow_passives_fast on four samples. The DAC's own output stage now
+sets the figure, since its gates are filtered (design notes, Supply rejection at the low-supply
+crossings). The sections below record the earlier full run.
 
 Results
 -------

@@ -17,7 +17,10 @@ DAC on a binary 4-bit cap_cmim feedback array. The second integrator is switched
 cascode OTA. The two integrator outputs are summed passively on capacitors at a StrongARM comparator with an
 SR latch, and a resonator path from the second integrator back into the first places the noise-transfer
 zeros near 11.5 kHz. A beta multiplier with start-up biases every block, and a current-mode bandgap core
-sets the DAC full scale (Idac = Vref/Rdac with Rdac drawn like the input resistors).
+sets the DAC full scale (Idac = Vref/Rdac with Rdac drawn like the input resistors). The bit multiplies
+the noise of the DAC current, so the reference's mirrors are large and the DAC's output gates are driven
+through RC filters with corners near 0.8 kHz, which a timer bypasses for the first 18 to 25 us after
+power-up.
 
 The RC product of the first integrator spreads by about -20% to +23% over process and temperature. At
 start-up, calibration logic in SystemVerilog searches the capacitor array from its largest capacitance
@@ -273,33 +276,33 @@ Known limits
 The rows and parts below are open in this version. The pending list ``signoff/pending`` gives each reason
 as the sign-off command prints it.
 
-SNDR below 70 dB
-   The model gives 66.0 dB at typical and 65.2 dB at fast_hot for the -6 dBFS tone after calibration
-   (``signoff sim signoff/sadrctrim.toml model`` at each corner, before the CI run). The
-   reference's flicker noise moves the DAC current, and the bit multiplies it into the tone. The circuit
-   noise in the model is an estimate from ``.noise`` with the DAC static. Without circuit noise the model
-   gives 73.0 dB. The reference's noise must fall about fourfold in power before the row can be met.
-
-Model at slow_cold
-   The model bench finds no operating point of the first integrator with its DC servo at slow_cold, so the
-   SNDR and calibration rows have no figure at that corner.
-
 Search accuracy
-   In the loop design script the search stays within one code of the exhaustive optimum at 43 of 44 RC
-   values in the nominal case and in five of eight other cases (loop delay, calibration DC, supply and
-   edge asymmetry). In the worst cases a single seed stops on a confirmed rise near code 15 and misses by
-   up to 12 codes. Where that matters to you, hold a known code with code_force.
+   With the DAC current's noise at its budget, P against code is flat within a few percent over the
+   codes at which the limit never acts, and the search's 15% rise rule stops on false rises: the model
+   bench gives 10 codes of error at slow_cold and 7 at typical, and 0 at fast_hot, over eight seeds. The
+   loop tables that choose a rule for every case are not built yet. Where that matters to you, hold a
+   known code with code_force.
 
 Search dither
    The search needs an input dither of about 95 uV rms in the band during calibration, because the idle
    patterns of the small DC input otherwise leave bumps of a few percent in P that can stop it early. No
    circuit or logic provides this dither yet.
 
-Reference headroom at a crossing
-   At ss, 1.08 V and -40 C with fast passives (bcs), one of four PSRR samples gives 43.2 dB against 50 dB
-   and the DAC's supply sensitivity is 0.445 %/V against 0.3 %/V, because the reference mirror's PMOS
-   cascodes keep only 90 to 98 mV there. This is outside the three sign-off corners and is not mended yet.
+Start-up at slow_cold
+   The reference's enlarged mirrors start later at slow_cold, and the DAC current is within 3% of its
+   final value only 6 us after the supply starts there, and within 0.3% at 8 us at every corner
+   (``signoff sim study/dac_startup.toml dacstart``). Under a 0.5 FS input the loop is still saturated for
+   the first periods of the transistor benches' first window, and the density change between the windows
+   that start 0 and 16 periods after the start-up reads 0.0054 FS against 0.002 FS. The filter bypass
+   opens 18 to 25 us after the supply starts and moves the DAC current by less than 0.1%. Release rst_n
+   after that, so that the first record of the search sees the settled current.
 
-Limit off in normal mode
-   The stretch rows that show that the v1 limit, when off, leaves the signal path alone are met at typical,
-   but their bench finds no operating point at slow_cold on the reduced extraction.
+Supply rejection at two crossings
+   At ff, 1.08 V and 105 C and at ss, 1.08 V and -40 C with fast passives, the DAC current moves by 0.35
+   and 0.43 %/V of supply and one of four PSRR samples gives 48.8 and 46.7 dB against 50 dB. These are
+   outside the three sign-off corners.
+
+Power-on timer
+   The DAC's start-up bypass is timed by a capacitor that has no discharge path of its own, so it is timed
+   from a power-up from zero. A supply that dips and returns was not simulated. Without the bypass the DAC
+   current settles with the filters' time constants of 0.2 and 0.24 ms.

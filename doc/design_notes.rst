@@ -395,7 +395,8 @@ Vias on narrow fingers
 Operating point of the extracted netlist
    The default sparse solver took 140 s for each operating point of the extracted first integrator, and
    KLU 4 s with the same figures, so the drawn deck uses KLU (it runs no noise analysis, which KLU breaks).
-   At slow_cold the operating point needs ngspice's transient fallback, which takes about 90 s there.
+   At slow_cold the operating point needed ngspice's transient fallback, which took about 90 s there. The
+   deck now reaches it by Newton after a continuation (Operating point of the integrator bench, below).
 
 
 Modulator period doubled on the extracted netlist
@@ -476,6 +477,53 @@ Transient fallback on the extracted netlist
    30-minute time-out. A fallback that
    ramps the supplies over its first 100 us found both (56.81 and 54.65 dB, rerun of the two decks), so
    the PSRR deck uses it, as the offset deck already did. The other 14 samples gave 55.34 to 58.76 dB.
+   The decks now keep this fallback for the start of a continuation only (entries below).
+
+Operating point of the integrator bench
+   At slow_cold (``signoff sim signoff/sadrctrim.toml integrator1 --corner slow_cold``) Newton, gmin
+   stepping and source stepping all failed with the bench's 5 MOhm DC paths closed from the start, so
+   every analysis took the 500 us transient fallback. Its node voltages were right but its currents were
+   not DC (114.97 against 115.66 uA of supply current at code 0). With the paths open gmin stepping
+   converges, so the deck brings them in by a DC sweep of their strength from 0 to 1. At zero strength a
+   series source in each path takes all of v1, and a 1 MOhm differential clamp that fades out over the
+   sweep holds v1. Newton then starts from the sweep's end through nodesets on the ports and on OTA1's
+   inner nets (the extraction's names). The ports alone are not enough, and nodesets at zero make gmin
+   stepping fail, so they are left out until the sweep has ended. The deck stops when its operating
+   point lies more than 1 mV from the sweep's end. The margins and gains are unchanged at all three
+   corners, and a run takes 6 s in place of 50 s.
+
+Operating point of the resonator and calibration-isolation benches
+   The same continuation now gives these decks their operating points. The resonator deck had ngspice's
+   own 10 us fallback at slow_cold, which left v1 0.88 mV off balance; zero_sqrt_rc reads 11.367067
+   against 11.367068 Hz s^0.5. The calibration-isolation deck runs the continuation once in each mode and
+   reads 109.331 against 109.332 dB.
+
+Operating point of the PSRR and offset benches (open)
+   With the earlier DAC the continuation also gave every operating point of the PSRR and offset decks.
+   It showed that the ramped 500 us fallback is not exactly the DC solution: at slow_cold PSRR sample 6
+   read 56.81 dB against 57.05 dB by continuation (its node voltages agreed within 25 uV, its supply
+   current did not), and offset sample 9 read 0.0031036 FS against 0.0000185 FS. With the filter drivers
+   in the DAC, the continuation's final Newton point at fast_hot mismatch sample 10 lay 17 mV of v1 from
+   the sweep's end (8.5 mV on each side), and both decks stopped there even with nodesets on the
+   reference's and the DAC's nets (``signoff sim signoff/sadrctrim.toml psrr --corner fast_hot``). The two
+   decks therefore keep the ramped fallback for now, with its small errors, until the second solution
+   near the sweep's end is understood.
+
+Operating point of the limit bench
+   With the limit on, Newton and every stepping fail at slow_cold. A continuation from the limit's off
+   state through nodesets on the limit's nets converged with the earlier DAC, but not with the filter
+   drivers in the DAC, even with nodesets on the DAC's nets as well. The deck keeps ngspice's transient
+   fallback there, and that state is the right one for its figures: they are read at the end of 100 us
+   transients, and the deck checks that the input leg has settled to DC within 0.1%. The level over Idac R
+   reads 1.2338 at slow_cold (``signoff sim signoff/sadrctrim.toml limit --corner slow_cold``), inside the
+   1.2317 to 1.2397 of the three corners.
+
+Operating point of the limit-off bench
+   At slow_cold the 500 us fallback did not end at DC, and the bench stopped. Its two integrators now take
+   the continuation, and Newton from the sweep's end needs nodesets on the inner nets of every block (both
+   OTA1s, the three bias cells, the limit, the reference and the DAC, the filter drivers' nets included).
+   At slow_cold it reads a gain change of -8.9e-9 dB, 0.098 dB taken from a 50 dB PSRR and 0.00027 nA of
+   leakage.
 
 Model and calibration logic
 ---------------------------

@@ -255,10 +255,31 @@ prints, for information, the searches with a -60 dBFS tone at the input, with th
 reset in the middle of the search. The density bench calls `agreement()` of the same file at typical and
 prints `agreement_fs`, the largest difference between the model's and the transistors' densities.
 
-Noise of the DAC current sets the model's SNDR while the reference is noisy. The bit multiplies it, so its
-flicker part modulates the tone and its white part near fs/2 is folded into the band by the bit's
-quantization noise. The bench also prints, for information, the tone with the whole static in-band figure
-added at the input instead. Without any circuit noise the model gives 73.0 dB.
+## Noise of the DAC current
+
+The bit multiplies every noise of the DAC current. The part whose correlation time is long against the
+period modulates the signal, about 0.35 of its static in-band figure at -6 dBFS, and the white part that
+reaches past fs/2 is folded into the band by the bit's quantization noise. `benches/dacnoise.sp` is the
+`dacnoise` bench. It runs `.noise` of the DAC's differential output current into virtual grounds held at
+vcm, with the reference and bias, referred to the input through 100 kOhm, in both bit states. It prints the
+static figure from 20 Hz to 20 kHz, the white density from 200 kHz to 1.28 MHz, and the effective figure,
+0.35 of the first and the second over the band added in power, which the `dac_noise` row holds to 40 uV.
+Its post script prints the root-sum-square of the per-term parts of ngspice's listing next to the total, and
+the largest devices.
+
+The reference takes its flicker cut from area: its core and output mirrors are 512 um2 each and its error
+amplifier's input pair 256 um2. The DAC's two output gates are driven through RC filters with corners near
+0.8 kHz (the PMOS line, 100 pF to vdd) and 0.7 kHz (the NMOS line, 60 pF to vss), which remove the
+reference's white floor and its flicker above the corners. Each filtered line is driven by a diode at eight
+times Idac, so the filter capacitors charge within the start-up, and a timer shorts the filter resistors
+for the first 18 to 25 us after power-up. The bias, reference and DAC draw 114 uA at typical, against
+49 uA before. The design notes give the noise budget as built and the headroom of each branch at 1.08 V
+and -40 C, and `study/dac_startup.toml` runs the DAC current's start-up after a 1 us supply ramp
+(`signoff sim study/dac_startup.toml dacstart --corner slow_cold`).
+
+The model takes the DAC current's noise from the same deck at its corner, so its SNDR follows the circuit.
+The bench also prints, for information, the tone with the whole static in-band figure added at the input
+instead. Without any circuit noise the model gives 73.0 dB.
 
 ## Layout
 
@@ -282,14 +303,13 @@ instance of multiplicity m with their mean junctions).
 | `spice/` | hand-written levels above: the first integrator and the modulator |
 | `layout/` | the first integrator's Magic script, its GDS, reduction and picture steps |
 | `benches/` | ngspice benches, the modulator's transient bench, the model bench and the logic bench |
-| `python/sadrctrim/` | measurements: bit density, decision-window edges, FFT SNDR, the calibration measure |
+| `python/sadrctrim/` | measurements: bit density, decision-window edges, FFT SNDR, the calibration measure, noise parts |
 | `rtl/` | calibration logic in SystemVerilog: sinc3 and FIR decimator, variance, search and code register |
-| `model/` | real-number SystemVerilog model of the modulator |
+| `model/` | real-number SystemVerilog model of the modulator and its plots |
 | `flow/` | the OpenROAD flow script of the calibration logic, its settings and timing session |
-| `model/` | the real-number model of the modulator |
 | `loop/` | loop design script, its tables, ratios and attempts |
-| `study/`, `crossings/` | the accuracy study and the crossing runs, outside CI |
+| `study/`, `crossings/` | the accuracy study, the DAC start-up study and the crossing runs, outside CI |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `scripts/` | CPU record and bench times for CI |
 | `tests/` | unit tests, their cases and the planted faults |
-| `doc/` | datasheet, design review, design notes, crossing record and the layout pictures |
+| `doc/` | datasheet, design review, design notes, crossing record, attempts at open rows and the pictures |
