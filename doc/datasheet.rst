@@ -144,9 +144,8 @@ Specification
 
 The table lists the specification's rows as the sign-off command holds them, in the models configuration
 (``signoff/sadrctrim.toml``) and in that of the drawn first integrator (``signoff/integrator1.toml``). Every
-figure and its corner come from the CI run of commit f65d77c, which the Results section of the README names
-and which also prints the project's further rows. The model rows have no figure at slow_cold, where the
-model bench finds no operating point. Source names what was simulated: the real-number model, the
+figure and its corner come from the CI run of commit 703f1f3, which the Results section of the README names
+and which also prints the project's further rows. Source names what was simulated: the real-number model, the
 schematics of the blocks, or the extracted layout of the first integrator (reduced in the models
 configuration, Magic's own netlist for the drawn block).
 
@@ -154,34 +153,34 @@ configuration, Magic's own netlist for the drawn block).
    :header: Row, Requirement, Limit, Figure, Unit, Corner and run, Source
    :widths: 14, 34, 10, 8, 6, 14, 14
 
-   density_zero, "Transistors: zero-input density before any trim, sinc2-weighted over 128 bits after settling", -0.01 to 0.01, 0.001465, FS, "fast_hot, CI run of commit f65d77c", "schematic, first integrator extracted"
-   density_symmetry, Transistors: sum of the +0.5 FS and -0.5 FS densities, -0.01 to 0.01, 0.002441, FS, "fast_hot, CI run of commit f65d77c", "schematic, first integrator extracted"
-   gain_error, Transistors: gain error from the +0.5 FS and -0.5 FS densities (reported), reported, -1.5137, %, "typical, CI run of commit f65d77c", "schematic, first integrator extracted"
-   power, Transistors: power from the supply, at most 0.5, 0.26861, mW, "typical, CI run of commit f65d77c", "schematic, first integrator extracted"
-   overload_recovery, Transistors: zero-input density after a 1.25 FS overload of 64 clock periods, -0.01 to 0.01, -0.000488, FS, "typical, CI run of commit f65d77c", "schematic, first integrator extracted"
-   integrator1_gain, "First integrator: OTA DC gain in its loop, both end codes", at least 60, 71.011, dB, "fast_hot code=0, CI run of commit f65d77c", extracted (reduced)
-   integrator1_phase_margin, "First integrator: differential loop phase margin, both end codes", at least 55, 56.52, deg, "fast_hot code=15, CI run of commit f65d77c", extracted (reduced)
-   integrator1_cm_phase_margin, "First integrator: common-mode feedback loop phase margin, both end codes", at least 45, 53.069, deg, "fast_hot code=15, CI run of commit f65d77c", extracted (reduced)
-   psrr, First integrator with DAC: least differential PSRR from 10 Hz to 20 kHz, at least 50, 54.647, dB, "slow_cold sample 14, CI run of commit f65d77c", "schematic, first integrator extracted"
-   psrr_stretch, First integrator with DAC: least differential PSRR from 10 Hz to 20 kHz (stretch), at least 60, 54.647, dB, "slow_cold sample 14, CI run of commit f65d77c", "schematic, first integrator extracted"
-   array_monotonic, Array: time constant rises with every code step (1 when true), at least 1, 1, , "typical, CI run of commit f65d77c", extracted (reduced)
-   array_step_min, Array: least time-constant step, at least 2, 2.4827, %, "typical, CI run of commit f65d77c", extracted (reduced)
-   array_step_max, Array: largest time-constant step, at most 5, 4.71, %, "typical, CI run of commit f65d77c", extracted (reduced)
-   array_range_low, Array: time constant at code 0 below that at code 8, at least 22, 25.721, %, "typical, CI run of commit f65d77c", extracted (reduced)
-   array_range_high, Array: time constant at code 15 above that at code 8, at least 22, 22.165, %, "typical, CI run of commit f65d77c", extracted (reduced)
-   integrator2_phase_margin, Second integrator: differential loop phase margin in the integrating phase, at least 55, 76.367, deg, "slow_cold, CI run of commit f65d77c", schematic
-   integrator2_cm_phase_margin, Second integrator: common-mode feedback loop phase margin, at least 45, 75.454, deg, "typical, CI run of commit f65d77c", schematic
-   startup, Bias: time from the supply reaching 90% to every bias current within 5% of its final value, at most 20, 1.2294, us, "slow_cold, CI run of commit f65d77c", schematic
-   model_sndr, "Model after calibration: SNDR for a -6 dBFS 1 kHz tone, thermal noise from .noise (an estimate)", at least 70, 65.99 and 65.23, dB, "typical and fast_hot (none at slow_cold), CI run of commit f65d77c", model
-   model_peak_sndr, Model after calibration: peak SNDR (stretch), at least 76, 66.24 and 65.23, dB, "typical and fast_hot (none at slow_cold), CI run of commit f65d77c", model
-   calibration, Calibration logic on the model: chosen code against the exhaustive optimum, at most 1, 0, codes, "fast_hot, 8 seeds (none at slow_cold), CI run of commit f65d77c", model with the RTL search
-   agreement, Model against transistors: largest difference of the three densities, at most 0.01, 0.000488, FS, "typical, CI run of commit f65d77c", "model and schematic, first integrator extracted"
-   logic_bench, Logic: failed checks of the self-checking bench around the model, at most 0, 0, , "typical, CI run of commit f65d77c", RTL around the model
-   logic_reset, Logic: outputs that are unknown after reset, at most 0, 0, , "typical, CI run of commit f65d77c", RTL
-   flow_setup, Logic: worst setup slack at the slow and fast corners, at least 0, 231.25, ns, "typical, CI run of commit f65d77c", routed logic
-   flow_hold, Logic: worst hold slack at the slow and fast corners, at least 0, 0.0604, ns, "typical, CI run of commit f65d77c", routed logic
-   flow_violations, Logic: routing and design-rule violations after the flow, at most 0, 0, , "typical, CI run of commit f65d77c", routed logic
-   phase_margin (drawn block), "Extracted first integrator: differential loop phase margin, both end codes", at least 55, 56.826, deg, "fast_hot code=15, CI run of commit f65d77c", extracted (Magic)
+   density_zero, "Transistors: zero-input density before any trim, sinc2-weighted over 128 bits after settling", -0.01 to 0.01, 0.000488, FS, "slow_cold, CI run of commit 703f1f3", "schematic, first integrator extracted"
+   density_symmetry, Transistors: sum of the +0.5 FS and -0.5 FS densities, -0.01 to 0.01, 0.002441, FS, "fast_hot, CI run of commit 703f1f3", "schematic, first integrator extracted"
+   gain_error, Transistors: gain error from the +0.5 FS and -0.5 FS densities (reported), reported, -1.3672, %, "typical, CI run of commit 703f1f3", "schematic, first integrator extracted"
+   power, Transistors: power from the supply, at most 0.5, 0.34736, mW, "typical, CI run of commit 703f1f3", "schematic, first integrator extracted"
+   overload_recovery, Transistors: zero-input density after a 1.25 FS overload of 64 clock periods, -0.01 to 0.01, -0.000488, FS, "typical, CI run of commit 703f1f3", "schematic, first integrator extracted"
+   integrator1_gain, "First integrator: OTA DC gain in its loop, both end codes", at least 60, 71.011, dB, "fast_hot code=0, CI run of commit 703f1f3", extracted (reduced)
+   integrator1_phase_margin, "First integrator: differential loop phase margin, both end codes", at least 55, 56.52, deg, "fast_hot code=15, CI run of commit 703f1f3", extracted (reduced)
+   integrator1_cm_phase_margin, "First integrator: common-mode feedback loop phase margin, both end codes", at least 45, 53.069, deg, "fast_hot code=15, CI run of commit 703f1f3", extracted (reduced)
+   psrr, First integrator with DAC: least differential PSRR from 10 Hz to 20 kHz, at least 50, 53.829, dB, "fast_hot sample 9, CI run of commit 703f1f3", "schematic, first integrator extracted"
+   psrr_stretch, First integrator with DAC: least differential PSRR from 10 Hz to 20 kHz (stretch), at least 60, 53.829, dB, "fast_hot sample 9, CI run of commit 703f1f3", "schematic, first integrator extracted"
+   array_monotonic, Array: time constant rises with every code step (1 when true), at least 1, 1, , "typical, CI run of commit 703f1f3", extracted (reduced)
+   array_step_min, Array: least time-constant step, at least 2, 2.4827, %, "typical, CI run of commit 703f1f3", extracted (reduced)
+   array_step_max, Array: largest time-constant step, at most 5, 4.71, %, "typical, CI run of commit 703f1f3", extracted (reduced)
+   array_range_low, Array: time constant at code 0 below that at code 8, at least 22, 25.721, %, "typical, CI run of commit 703f1f3", extracted (reduced)
+   array_range_high, Array: time constant at code 15 above that at code 8, at least 22, 22.165, %, "typical, CI run of commit 703f1f3", extracted (reduced)
+   integrator2_phase_margin, Second integrator: differential loop phase margin in the integrating phase, at least 55, 76.367, deg, "slow_cold, CI run of commit 703f1f3", schematic
+   integrator2_cm_phase_margin, Second integrator: common-mode feedback loop phase margin, at least 45, 75.454, deg, "typical, CI run of commit 703f1f3", schematic
+   startup, Bias: time from the supply reaching 90% to every bias current within 5% of its final value, at most 20, 4.2692, us, "slow_cold, CI run of commit 703f1f3", schematic
+   model_sndr, "Model after calibration: SNDR for a -6 dBFS 1 kHz tone, thermal noise from .noise (an estimate)", at least 70, 71.391, dB, "fast_hot (71.391 to 71.537 over the three corners), CI run of commit 703f1f3", model
+   model_peak_sndr, Model after calibration: peak SNDR (stretch), at least 76, 71.749, dB, "fast_hot, CI run of commit 703f1f3", model
+   calibration, Calibration logic on the model: chosen code against the exhaustive optimum, at most 1, 10 (0 at fast_hot), codes, "slow_cold, 8 seeds, CI run of commit 703f1f3", model with the RTL search
+   agreement, Model against transistors: largest difference of the three densities, at most 0.01, 0.001953, FS, "typical, CI run of commit 703f1f3", "model and schematic, first integrator extracted"
+   logic_bench, Logic: failed checks of the self-checking bench around the model, at most 0, 0, , "typical, CI run of commit 703f1f3", RTL around the model
+   logic_reset, Logic: outputs that are unknown after reset, at most 0, 0, , "typical, CI run of commit 703f1f3", RTL
+   flow_setup, Logic: worst setup slack at the slow and fast corners, at least 0, 231.25, ns, "typical, CI run of commit 703f1f3", routed logic
+   flow_hold, Logic: worst hold slack at the slow and fast corners, at least 0, 0.0604, ns, "typical, CI run of commit 703f1f3", routed logic
+   flow_violations, Logic: routing and design-rule violations after the flow, at most 0, 0, , "typical, CI run of commit 703f1f3", routed logic
+   phase_margin (drawn block), "Extracted first integrator: differential loop phase margin, both end codes", at least 55, 56.826, deg, "fast_hot code=15, CI run of commit 703f1f3", extracted (Magic)
 
 The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff,
 1.32 V, 105 C, bcs passives). A stretch row is printed and gates nothing.
@@ -198,8 +197,8 @@ The first integrator in common-centroid, drawn by ``layout/integrator1.tcl`` (31
 The calibration logic after the kit's OpenROAD flow.
 
 The three model plots are drawn by ``make plots`` from the run folders of the model bench that you name in
-MODEL_RUNS, one per corner. Each plot names the folders that fed it. The model's circuit noise is an
-estimate from ``.noise``.
+MODEL_RUNS, one per corner. Each plot names the folders that fed it, here those of the CI run of commit
+703f1f3. The model's circuit noise is an estimate from ``.noise``.
 
 .. image:: model_spectrum.png
 

@@ -29,10 +29,10 @@ full scale, around a 0.6 V common mode.
 ## Results
 
 The tables below are the `spec/table.md` that `signoff run` wrote for each configuration in the CI run of
-commit f65d77c (`bash .ci/run` in a clean clone with an empty HOME, 85 minutes on 8 cores). Later commits
-changed only documents. "Where" names the corner (and code or mismatch sample) of the worst figure. The
-first integrator is drawn, and its own configuration (`signoff/integrator1.toml`, kind analog) judges its
-phase margin on Magic's extracted netlist with DRC and LVS. It ended SIGNOFF PASS:
+commit 703f1f3 (`bash .ci/run` in a clean clone with an empty HOME, 35 minutes on 8 cores). Later commits
+changed only documents and the pending list. "Where" names the corner (and code or mismatch sample) of the
+worst figure. The first integrator is drawn, and its own configuration (`signoff/integrator1.toml`, kind
+analog) judges its phase margin on Magic's extracted netlist with DRC and LVS. It ended SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -42,24 +42,22 @@ In the models configuration (`signoff/sadrctrim.toml`) every bench that places t
 simulates its reduced extraction (`layout/reduce.py`), and the other blocks are simulated from their
 schematics. signoff labels a row "on the schematic" when any block of its bench is a schematic, so the
 modulator, PSRR and offset rows read "on the schematic" although their first integrator is extracted. The
-integrator and array rows read the extraction alone. The configuration ended SIGNOFF OPEN: every failing
-item is on `signoff/pending` with its reason. The model rows show no figure because the model bench finds
-no operating point at slow_cold. At typical and fast_hot the same run gave an SNDR of 65.99 and 65.23 dB
-(peak 66.24 and 65.23 dB, the noise an estimate from `.noise`) and a code error of 0 over eight seeds,
-with the calibration logic choosing codes 4 and 9.
+integrator and array rows read the extraction alone. With the rows below that are missed on the pending
+list (`signoff/pending`, with their reasons), the configuration ends SIGNOFF OPEN. The model's SNDR is an
+estimate, because its circuit noise comes from `.noise` and the DAC-noise deck.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transistors: zero-input density before any trim, sinc2-weighted over 128 bits after settling | at least -0.01, at most 0.01 | 0.001465 | FS | fast_hot | 0 | 0.001465 | met on the schematic |
+| Transistors: zero-input density before any trim, sinc2-weighted over 128 bits after settling | at least -0.01, at most 0.01 | 0.000488 | FS | slow_cold | 0 | 0.000488 | met on the schematic |
 | Transistors: sum of the +0.5 FS and -0.5 FS densities | at least -0.01, at most 0.01 | 0.002441 | FS | fast_hot | 0 | 0.002441 | met on the schematic |
-| Transistors: gain error from the +0.5 FS and -0.5 FS densities (reported) | no limit | -1.5137 | % | typical | -1.6602 | -1.0254 | measured on the schematic (stretch) |
-| Transistors: power from the supply | at most 0.5 | 0.26861 | mW | typical | 0.26861 | 0.26861 | met on the schematic |
+| Transistors: gain error from the +0.5 FS and -0.5 FS densities (reported) | no limit | -1.3672 | % | typical | -1.5625 | -0.8301 | measured on the schematic (stretch) |
+| Transistors: power from the supply | at most 0.5 | 0.34736 | mW | typical | 0.34736 | 0.34736 | met on the schematic |
 | Transistors: zero-input density after a 1.25 FS overload of 64 clock periods | at least -0.01, at most 0.01 | -0.000488 | FS | typical | -0.000488 | -0.000488 | met on the schematic |
 | First integrator: OTA DC gain in its loop, both end codes | at least 60 | 71.011 | dB | fast_hot code=0 | 71.011 | 83.712 | met |
 | First integrator: differential loop phase margin, both end codes | at least 55 | 56.52 | deg | fast_hot code=15 | 56.52 | 76.341 | met |
 | First integrator: common-mode feedback loop phase margin, both end codes | at least 45 | 53.069 | deg | fast_hot code=15 | 53.069 | 55.85 | met |
-| First integrator with DAC: least differential PSRR from 10 Hz to 20 kHz | at least 50 | 54.647 | dB | slow_cold sample 14 | 54.647 | 60.786 | met on the schematic |
-| First integrator with DAC: least differential PSRR from 10 Hz to 20 kHz (stretch) | at least 60 | 54.647 | dB | slow_cold sample 14 | 54.647 | 60.786 | missed on the schematic (stretch) |
+| First integrator with DAC: least differential PSRR from 10 Hz to 20 kHz | at least 50 | 53.829 | dB | fast_hot sample 9 | 53.829 | 58.906 | met on the schematic |
+| First integrator with DAC: least differential PSRR from 10 Hz to 20 kHz (stretch) | at least 60 | 53.829 | dB | fast_hot sample 9 | 53.829 | 58.906 | missed on the schematic (stretch) |
 | Array: time constant rises with every code step (1 when true) | at least 1 | 1 |  | typical | 1 | 1 | met |
 | Array: least time-constant step | at least 2 | 2.4827 | % | typical | 2.4827 | 2.4827 | met |
 | Array: largest time-constant step | at most 5 | 4.71 | % | typical | 4.71 | 4.71 | met |
@@ -67,28 +65,28 @@ with the calibration logic choosing codes 4 and 9.
 | Array: time constant at code 15 above that at code 8 | at least 22 | 22.165 | % | typical | 22.165 | 22.165 | met |
 | Second integrator: differential loop phase margin in the integrating phase | at least 55 | 76.367 | deg | slow_cold | 76.367 | 109.16 | met on the schematic |
 | Second integrator: common-mode feedback loop phase margin | at least 45 | 75.454 | deg | typical | 75.454 | 110.78 | met on the schematic |
-| Bias: time from the supply reaching 90% to every bias current within 5% of its final value | at most 20 | 1.2294 | us | slow_cold | 0.48572 | 1.2294 | met on the schematic |
-| Model after calibration: SNDR for a -6 dBFS 1 kHz tone, thermal noise from .noise (an estimate) | at least 70 |  | dB |  |  |  | not measured |
-| Model after calibration: peak SNDR (stretch) | at least 76 |  | dB |  |  |  | not measured (stretch) |
-| Calibration logic on the model: chosen code against the exhaustive optimum | at most 1 |  | codes |  |  |  | not measured |
-| Model against transistors: largest difference of the three densities | at most 0.01 | 0.000488 | FS | typical | 0.000488 | 0.000488 | met on the schematic |
+| Bias: time from the supply reaching 90% to every bias current within 5% of its final value | at most 20 | 4.2692 | us | slow_cold | 3.6154 | 4.2692 | met on the schematic |
+| Model after calibration: SNDR for a -6 dBFS 1 kHz tone, thermal noise from .noise (an estimate) | at least 70 | 71.391 | dB | fast_hot | 71.391 | 71.537 | met on the schematic |
+| Model after calibration: peak SNDR (stretch) | at least 76 | 71.749 | dB | fast_hot | 71.749 | 73.313 | missed on the schematic (stretch) |
+| Calibration logic on the model: chosen code against the exhaustive optimum | at most 1 | 10 | codes | slow_cold | 0 | 10 | missed on the schematic |
+| Model against transistors: largest difference of the three densities | at most 0.01 | 0.001953 | FS | typical | 0.001953 | 0.001953 | met on the schematic |
 | Logic: failed checks of the self-checking bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Logic: outputs that are unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Logic: worst setup slack at the slow and fast corners | at least 0 | 231.25 | ns | typical | 231.25 | 231.25 | met |
 | Logic: worst hold slack at the slow and fast corners | at least 0 | 0.0604 | ns | typical | 0.0604 | 0.0604 | met |
 | Logic: routing and design-rule violations after the flow | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Transistors: density in calibration mode under a full-scale DC input, 1/32 FS within 1% FS | at least 0.02125, at most 0.04125 | 0.035156 | FS | fast_hot | 0.029297 | 0.035156 | met on the schematic |
+| Transistors: density in calibration mode under a full-scale DC input, 1/32 FS within 1% FS | at least 0.02125, at most 0.04125 | 0.019531 | FS | fast_hot | 0.019531 | 0.032715 | missed on the schematic |
 | First integrator: input-to-output gain in normal operation over that in calibration mode, least from 10 Hz to 20 kHz | at least 90 | 99.358 | dB | fast_hot | 99.358 | 109.33 | met on the schematic |
 | Transistors: bit edges outside the 30 ns decision window in the four density runs | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | Transistors: bit edges outside the 30 ns decision window in the overload run | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| Transistors: density change between the windows that start 0 and 16 periods after start-up, worst input | at most 0.002 | 0.000488 | FS | typical | 0.000488 | 0.000488 | met on the schematic |
+| Transistors: density change between the windows that start 0 and 16 periods after start-up, worst input | at most 0.002 | 0.005371 | FS | slow_cold | 0.000977 | 0.005371 | missed on the schematic |
 | Clock generator: comparator clock falls before the early phase 1 rises | at least 3 | 6.504 | ns | fast_hot | 6.504 | 7.667 | met on the schematic |
 | Comparator with summer: wrong decisions over 64 periods of +-1 mV at v1, held and alternating | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | Comparator with summer: bit edges outside the 30 ns decision window over 64 periods | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| Comparator with summer: comparator clock rise to the latched bit edge, worst period | at most 10 | 3.0201 | ns | slow_cold | 0.5773 | 3.0201 | met on the schematic |
-| DAC: Idac times the input resistance, 0.4 V within 3% | at least 0.388, at most 0.412 | 0.39822 | V | fast_hot | 0.39822 | 0.40055 | met on the schematic |
-| DAC: supply sensitivity of the DAC current up to 20 kHz, worse bit state | at most 0.3 | 0.22154 | %/V | slow_cold | 0.1395 | 0.22154 | met on the schematic (stretch) |
-| Sampling instant to DAC switching through the summer, comparator and latch | at most 30 | 13.197 | ns | slow_cold | 9.695 | 13.197 | met on the schematic (stretch) |
+| Comparator with summer: comparator clock rise to the latched bit edge, worst period | at most 10 | 3.0193 | ns | slow_cold | 0.5784 | 3.0193 | met on the schematic |
+| DAC: Idac times the input resistance, 0.4 V within 3% | at least 0.388, at most 0.412 | 0.39494 | V | fast_hot | 0.39494 | 0.39985 | met on the schematic |
+| DAC: supply sensitivity of the DAC current up to 20 kHz, worse bit state | at most 0.3 | 0.24229 | %/V | slow_cold | 0.17497 | 0.24229 | met on the schematic (stretch) |
+| Sampling instant to DAC switching through the summer, comparator and latch | at most 30 | 13.194 | ns | slow_cold | 9.695 | 13.194 | met on the schematic (stretch) |
 | Resonator zero frequency times the square root of the input RC product | at least 11, at most 11.8 | 11.367 | Hz s^0.5 | typical | 11.367 | 11.372 | met (stretch) |
 | Clock generator: phase 1 falls after the early bottom-plate phase (positive when in order) | at least 0 | 0.722 | ns | fast_hot | 0.722 | 1.0998 | met on the schematic (stretch) |
 | Clock generator: least non-overlap gap between the phases | at least 3 | 6.1977 | ns | fast_hot | 6.1977 | 6.9946 | met on the schematic (stretch) |
@@ -96,38 +94,41 @@ with the calibration logic choosing codes 4 and 9.
 | Calibration switches (midpoint and calibration resistor): largest on-resistance from 0 to vdd | at most 2000 | 929.3 | Ohm | slow_cold | 300.52 | 929.3 | met on the schematic (stretch) |
 | Calibration switches (midpoint and calibration resistor): off leakage at 0.6 V with 0.4 V across it | at most 5 | 2.1113 | nA | fast_hot | 0.0022873 | 2.1113 | met on the schematic (stretch) |
 | Bias: phase margin of the diode and beta-multiplier loops | at least 45 | 103.16 | deg | fast_hot | 103.16 | 104.14 | met on the schematic |
-| Reference: phase margin of the error amplifier loop | at least 45 | 56.093 | deg | slow_cold | 56.093 | 59.221 | met on the schematic |
-| Reference: phase margin of the output mirror's diode and regulated cascode loops | at least 45 | 71.612 | deg | slow_cold | 71.612 | 73.966 | met on the schematic |
-| DAC: phase margin of the diode and regulated cascode loops, both bit states and the calibration cell on | at least 45 | 66.138 | deg | fast_hot | 66.138 | 69.545 | met on the schematic |
-| Search-edge limit, off: change of the first integrator's input transfer at 10 Hz | at least -0.01, at most 0.01 |  | dB |  |  |  | not measured (stretch) |
-| Search-edge limit, off: most it takes from a 50 dB PSRR through its supply current | at most 0.1 |  | dB |  |  |  | not measured (stretch) |
-| Search-edge limit, off: leakage into each virtual ground | at most 20 |  | nA |  |  |  | not measured (stretch) |
-| First integrator with DAC: input-referred offset with the bit balanced, mismatch on | at least -0.005, at most 0.005 | 0.0031036 | FS | slow_cold sample 9 | -0.0021948 | 0.0031036 | met on the schematic |
-| Search-edge limit: level over Idac times R, within 3% of its typical 1.2380 (the limits are 0.97 and 1.03 times that figure) | at least 1.2009, at most 1.2751 | 1.246 |  | fast_hot | 1.2336 | 1.246 | met on the schematic |
+| Reference: phase margin of the error amplifier loop | at least 45 | 52.391 | deg | slow_cold | 52.391 | 57.806 | met on the schematic |
+| Reference: phase margin of the output mirror's diode and regulated cascode loops | at least 45 | 72.397 | deg | fast_hot | 72.397 | 77.297 | met on the schematic |
+| DAC: phase margin of the diode and regulated cascode loops, both bit states and the calibration cell on | at least 45 | 50.912 | deg | fast_hot | 50.912 | 66.332 | met on the schematic |
+| Search-edge limit, off: change of the first integrator's input transfer at 10 Hz | at least -0.01, at most 0.01 | -0.00011468 | dB | fast_hot | -0.00011468 | 2.9639e-07 | met on the schematic (stretch) |
+| Search-edge limit, off: most it takes from a 50 dB PSRR through its supply current | at most 0.1 | 0.098394 | dB | slow_cold | 0.057609 | 0.098394 | met on the schematic (stretch) |
+| Search-edge limit, off: leakage into each virtual ground | at most 20 | 10.463 | nA | fast_hot | 0.00027 | 10.463 | met on the schematic (stretch) |
+| First integrator with DAC: input-referred offset with the bit balanced, mismatch on | at least -0.005, at most 0.005 | -0.0021532 | FS | fast_hot sample 6 | -0.0021532 | 0.0016157 | met on the schematic |
+| Search-edge limit: level over Idac times R, within 3% of its typical 1.2380 (the limits are 0.97 and 1.03 times that figure) | at least 1.2009, at most 1.2751 | 1.2318 |  | fast_hot | 1.2318 | 1.2397 | met on the schematic |
+| DAC current noise at the input in operation, 0.35 of the static in-band figure and the white density from 200 kHz to 1.28 MHz over the band, added in power | at most 40 | 37.891 | uV | fast_hot | 32.291 | 37.891 | met on the schematic |
 
 The whole modulator runs on transistors with the code forced to 7, 16 start-up periods, 16 settling
 periods and 128 measured ones. The density bench of the same CI run gave these sinc2 densities:
 
 | input | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| zero | 0.0000 | +0.0005 | +0.0015 |
-| +0.5 FS | +0.4927 | +0.4917 | +0.4961 |
-| -0.5 FS | -0.4922 | -0.4917 | -0.4937 |
-| calibration mode, +1 FS at the input (1/32 = 0.0313 expected) | +0.0313 | +0.0293 | +0.0352 |
-| power (mW) | 0.269 | 0.168 | 0.440 |
-| CPU seconds per clock period | 10.0 | 9.9 | 10.0 |
+| zero | 0.0000 | +0.0005 | +0.0005 |
+| +0.5 FS | +0.4932 | +0.4922 | +0.4971 |
+| -0.5 FS | -0.4932 | -0.4922 | -0.4946 |
+| calibration mode, +1 FS at the input (1/32 = 0.0313 expected) | +0.0327 | +0.0298 | +0.0195 |
+| power (mW) | 0.347 | 0.233 | 0.534 |
+| CPU seconds per clock period | 3.8 | 7.5 | 3.9 |
 
-No bit edge fell outside the 30 ns decision window after a sampling instant in any of these runs. The
-transient options (Gear, reltol 3e-4, TMAX 4 ns) and the settling come from the accuracy study in the
+No bit edge fell outside the 30 ns decision window after a sampling instant in any of these runs. At
+slow_cold the zero-input run stopped on a collapsed time step at 57.24 us and was repeated at half TMAX,
+which the bench does once for any run that stops that way, so that corner's CPU per period counts both.
+The transient options (Gear, reltol 3e-4, TMAX 4 ns) and the settling come from the accuracy study in the
 design notes, which compares option sets with a reltol 1e-5 reference on the schematic netlists.
 
-The CI run took 85 minutes on 8 cores and 36,250 CPU seconds (10.1 CPU-hours) in its bench processes.
-That is over both aims, 45 minutes and 3.5 CPU-hours, and on a machine with two cores CI would need about
-five hours, past its 120-minute limit. The whole-modulator transients take most of it (density 19,449 s,
-overload 2,623 s), because a period of the modulator costs about 10 CPU seconds at the accurate options
-when the cores are shared. The next largest are PSRR (3,295 s), the model (2,555 s), the OpenROAD flow
-(2,208 s) and the offset bench (1,962 s). Merging the extracted fingers cut a period from 13.4 to 10 CPU
-seconds against the previous CI run. `.ci/run` prints the CPU of every bench and their sum after every run.
+The CI run took 35 minutes on 8 cores and 14,780 CPU seconds (4.1 CPU-hours) in its bench processes,
+against 85 minutes and 10.1 CPU-hours in the previous landing's run, inside the 60 minutes and close to
+the 4 CPU-hours that it aims at. The whole-modulator transients take most of it (density 8,233 s,
+overload 979 s), at about 4 CPU seconds a period against 10 before, a change that came with the DAC's
+filtered gates and has not been profiled. The next largest are the model (1,276 s), PSRR (1,154 s), the
+OpenROAD flow (745 s) and the delay bench (706 s). `.ci/run` prints the CPU of every bench and their sum
+after every run.
 
 ## Set-up and use
 
@@ -170,7 +171,7 @@ less than the scatter of a record, so no flat noise measure has a resolvable min
 runs the plain feedforward loop (there is no c2) and ends where v1 meets a limit. The limit cell copies the
 DAC's current sources and pushes Idac through rppd drawn like the input resistors, so its level is
 1.238 Idac R (0.495 V at typical) and follows the reference. It acts in calibration mode only. In the CI run the
-limit bench gives 1.2336 to 1.2460 over the three corners, inside ±3% of the typical figure.
+limit bench gives 1.2318 to 1.2397 over the three corners, inside ±3% of the typical figure.
 
 The calibration measure is a sinc3 decimator by 16 followed by a 32-tap FIR by 4, flat within 0.01 dB to
 15 kHz and -0.36 dB at 20 kHz. The search starts at code 15, records 65,536 periods per code, discards 13
