@@ -329,6 +329,16 @@ Headroom at 1.08 V and -40 C
    line to 0.58 V, where neither bypass device conducts enough at slow_cold, and 8 um NMOS devices moved
    the limit's level over Idac R to 1.179 at fast_hot, below its row.
 
+Calibration input at fast_hot (open)
+   In calibration mode under a full-scale input, the transistor modulator at code 7 gives a density of
+   0.0195 FS at fast_hot against 0.0313 expected (``signoff sim signoff/sadrctrim.toml density --corner
+   fast_hot``), while typical and slow_cold give 0.0327 and 0.0298. The DAC's two calibration cells give
+   0.033 and 0.036 of Idac there (``dac`` bench), so the cells are not the cause. At code 7 and fast_hot
+   v1's swing reaches the search-edge limit, which acts in calibration mode, and the model bench reports
+   the limit acting at code 7 at fast_hot as well. The limit's level over Idac R fell from 1.246 to
+   1.232 at fast_hot when the DAC's NMOS mirrors and the limit's copies of them became 6/16 um, so the
+   limit now clips the swing that it cleared before. The row is on the pending list.
+
 Supply rejection at the low-supply crossings (open)
    At fast_hot_low and slow_passives_fast the DAC current moves by 0.35 and 0.43 %/V (``make crossings``),
    against 0.18 and 0.45 %/V before, and the PSRR bench gives 48.8 and 46.7 dB on the worst of four
