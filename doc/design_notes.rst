@@ -209,7 +209,7 @@ Noise of the DAC current
    resistors and the amplifier's thermal noise and stayed flat to about 2 MHz.
 
    The design now takes the flicker cut from area and the white cut from a filter. The core and output
-   mirrors are 512 um2 each instead of 32 um2, the amplifier's input pair 256 um2 and its loads 256 um2,
+   mirrors are 512 um2 each instead of 32 um2, the amplifier's input pair 576 um2 and its loads 256 um2,
    the reference's NMOS output mirror 32 um2, and the regulated cascodes' pull-ups 8 um2. The DAC's output
    gates are driven through RC filters of about 0.8 kHz (PMOS line, 2 MOhm rhigh and 100 pF to vdd) and
    0.7 kHz (NMOS line, 4 MOhm and 60 pF to vss), which remove the reference's white floor and its flicker

@@ -269,7 +269,7 @@ Its post script prints the root-sum-square of the per-term parts of ngspice's li
 the largest devices.
 
 The reference takes its flicker cut from area: its core and output mirrors are 512 um2 each and its error
-amplifier's input pair 256 um2. The DAC's two output gates are driven through RC filters with corners near
+amplifier's input pair 576 um2. The DAC's two output gates are driven through RC filters with corners near
 0.8 kHz (the PMOS line, 100 pF to vdd) and 0.7 kHz (the NMOS line, 60 pF to vss), which remove the
 reference's white floor and its flicker above the corners. Each filtered line is driven by a diode at eight
 times Idac, so the filter capacitors charge within the start-up, and a timer shorts the filter resistors
