@@ -86,7 +86,7 @@ foreach state 1 2 3
   end
 
   set kk = 1
-  while $kk <= 13
+  while $kk <= $#probes
     set probe = $probes[$kk]
     set ret = $returns[$kk]
     set test = $tests[$kk]

@@ -185,12 +185,11 @@ def run_decks(paths):
     workers = max(1, min(SPICE_WORKERS, cores(), len(paths)))
     say(f"model: running {len(paths)} ngspice decks, {workers} at a time")
     after_servo = ("integrator", "codes_low", "codes_high")
-    newton = ("servo",) + after_servo
     with ThreadPoolExecutor(workers) as pool:
         # servo first, and the independent decks behind it
         pending = {"servo": pool.submit(run_spice, paths["servo"], True)}
         for name in ("loop", "limit", "dacnoise", "ota2"):
-            pending[name] = pool.submit(run_spice, paths[name], name in newton)
+            pending[name] = pool.submit(run_spice, paths[name])
 
         # nodeset from the servo's last point, then the decks that include it
         try:
