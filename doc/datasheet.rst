@@ -278,7 +278,8 @@ as the sign-off command prints it.
 Search accuracy
    With the DAC current's noise at its budget, P against code is flat within a few percent over the
    codes at which the limit never acts, and the search's 15% rise rule stops on false rises: the model
-   bench gives 10 codes of error at slow_cold and 7 at typical, and 0 at fast_hot, over eight seeds. The
+   bench gives 10 codes of error at slow_cold and at typical, and 0 at fast_hot, over eight seeds (CI run
+   of commit 703f1f3). The
    loop tables that choose a rule for every case are not built yet. Where that matters to you, hold a
    known code with code_force.
 
